@@ -1,0 +1,20 @@
+* grabcurrent regulation with a 5 mV glitch on VXS at each falling zero
+
+.param glitch = 1
+.include benches/loop.inc
+.include circuits/gc_top.sp
+
+vsup   sup   0     pwl(0 0 1u {vdd})
+rsup   sup   vdd12 1
+csup   vdd12 0     100n
+
+.ic v(vout)={vset}
+.option method=gear reltol=1e-4
+
+.control
+save v(vout) v(vx) v(term) v(vdd12) v(xdut.gn) v(xdut.gp) v(xdut.low) v(xdut.active)
++ i(vil) i(vmout) i(vmload) i(vm12) i(vmctl) i(vmxs) i(vmdrv)
+tran 1n 30u 0 2n
+write regulate.raw
+.endc
+.end

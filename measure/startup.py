@@ -1,0 +1,65 @@
+# ----------------------------------------------------------------------------
+# startup.py -- figures of the start-up run from 0 V
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+
+import numpy as np
+
+from measure import raw, regulate, wave
+
+SIGNALS = {
+    "time": "time",
+    "vout": "v(vout)",
+    "vdd12": "v(vdd12)",
+    "low": "v(xdut.low)",
+    "active": "v(xdut.active)",
+}
+
+# Regulation cycles averaged at the end of the run
+LAST_CYCLES = 2
+
+
+def analyse(signals, vset):
+    time, vout = signals["time"], signals["vout"]
+    figures = {"vout_peak_v": float(np.max(vout))}
+
+    passes = wave.crossings(time, vout, 1.5, "rise")
+    if len(passes):
+        figures["passive_us"] = float(passes[0]) * 1e6
+
+    t_active = regulate.active_start(signals)
+    after = t_active if t_active is not None else float(time[-1])
+    level = regulate.logic_level(signals)
+    rises = wave.crossings(time, signals["low"], level, "rise")
+    rises = rises[rises > after]
+    if len(rises) >= 2:
+        first = max(0, len(rises) - 1 - LAST_CYCLES)
+        start, stop, cycles = float(rises[first]), float(rises[-1]), len(rises) - 1 - first
+    else:
+        # No whole regulation cycle: the end of the run stands in
+        start, stop, cycles = float(time[-1]) - 2e-6, float(time[-1]), 0
+    figures["active_us"] = t_active * 1e6 if t_active is not None else -1.0
+    figures["regulation_cycles"] = cycles
+    figures.update(regulate.vout_figures(signals, start, stop, vset))
+    figures["window_start_us"] = start * 1e6
+    return figures
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        path = argv[0] if argv else os.path.join(regulate.run_folder(), "startup.raw")
+        vset = float(argv[1]) if len(argv) > 1 else regulate.parameter("vset")
+        figures = analyse(regulate.load(path, SIGNALS), vset)
+    except (raw.RawError, regulate.MeasureError) as error:
+        print(f"startup: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
