@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------------
 * loop.inc -- coupled coils, pads, output and load
 * ----------------------------------------------------------------------------
-* Shared by the whole-circuit benches. The deck sets vdd12 (the control rail
-* at the pad side of its meter) and the parameter glitch.
+* Shared by the whole-circuit benches. The deck drives vdd12 (the control
+* rail at the pad side of its meter) and joins vxsm to vxsg.
 
 .param period      = {1/6.78e6}
 .param rload       = {vset/iload}
@@ -21,9 +21,8 @@ c2     term  loopx 580p
 vil    loopx vx    0
 k12    l1    l2    {k}
 
-* VX sense line; glitch = 1 adds 5 mV for the 2 ns around each falling zero
+* VX sense line with 1 Ohm of bond wire
 vmxs   vx    vxsm  0
-bxs    vxsm  vxsg  v = {glitch} * 5m * (abs(i(vil)) < 21m) * (ddt(i(vil)) < 0)
 rxs    vxsg  vxs   1
 
 * Output pad, capacitor and load

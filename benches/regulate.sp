@@ -1,8 +1,9 @@
 * grabcurrent regulation from VOUT = vset, whole circuit on transistors
 
-.param glitch = 0
 .include benches/loop.inc
 .include circuits/gc_top.sp
+
+vxsj   vxsm  vxsg  0
 
 vsup   sup   0     pwl(0 0 1u {vdd})
 rsup   sup   vdd12 1
@@ -14,7 +15,7 @@ csup   vdd12 0     100n
 .control
 save v(vout) v(vx) v(term) v(vdd12) v(xdut.gn) v(xdut.gp) v(xdut.low) v(xdut.active)
 + i(vil) i(vmout) i(vmload) i(vm12) i(vmctl) i(vmxs) i(vmdrv)
-tran 1n 30u 0 2n
+tran 1n 30u 0 0.5n
 write regulate.raw
 .endc
 .end

@@ -1,8 +1,13 @@
 * grabcurrent regulation with a 5 mV glitch on VXS at each falling zero
 
-.param glitch = 1
+.param vset = 3.0  iload = 0.012  k = 0.1
 .include benches/loop.inc
 .include circuits/gc_top.sp
+
+* 5 mV on the sense line, about 2 ns wide, centred on each falling zero of
+* the loop current (C2 is then at its positive peak). The pulse is smooth in
+* the loop current so that the time step cannot skip it.
+bxs    vxsg  vxsm  v = 5m * exp(-(i(vil)/25m)^2) * (v(term, loopx) > 0)
 
 vsup   sup   0     pwl(0 0 1u {vdd})
 rsup   sup   vdd12 1
@@ -13,8 +18,24 @@ csup   vdd12 0     100n
 
 .control
 save v(vout) v(vx) v(term) v(vdd12) v(xdut.gn) v(xdut.gp) v(xdut.low) v(xdut.active)
-+ i(vil) i(vmout) i(vmload) i(vm12) i(vmctl) i(vmxs) i(vmdrv)
-tran 1n 30u 0 2n
++ i(vil) i(vmout) i(vmload) i(vm12) i(vmctl) i(vmxs) i(vmdrv) v(vxsg) v(vxsm) v(xdut.zc)
+tran 1n 30u 0 0.5n
 write regulate.raw
+
+* Glitches applied, and ZC rises against rising zeros of the loop current,
+* both counted once the sequencer is active
+let glitch = (v(vxsg) - v(vxsm)) gt 2.5m
+let zc_high = v(xdut.zc) gt 0.6
+let current_up = i(vil) gt 0
+let last = length(glitch) - 1
+let before = last - 1
+let late = time[1,$&last] gt 4u
+let glitch_rises = late * ((glitch[1,$&last] - glitch[0,$&before]) gt 0.5)
+let zc_rises = late * ((zc_high[1,$&last] - zc_high[0,$&before]) gt 0.5)
+let zero_rises = late * ((current_up[1,$&last] - current_up[0,$&before]) gt 0.5)
+let glitches = mean(glitch_rises) * length(glitch_rises)
+let extra_zc = (mean(zc_rises) - mean(zero_rises)) * length(zc_rises)
+echo "glitches = $&glitches"
+echo "extra_zc_rises = $&extra_zc"
 .endc
 .end

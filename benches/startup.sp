@@ -1,9 +1,10 @@
 * grabcurrent start-up from 0 V, whole circuit on transistors
 
-.param glitch = 0
 .param ramp_us = 1
 .include benches/loop.inc
 .include circuits/gc_top.sp
+
+vxsj   vxsm  vxsg  0
 
 * The ramp node charges at 1 V/us from the first moment VOUT exceeds 1.5 V and
 * holds its charge, so the rail stays on if VOUT dips under its new load.
@@ -19,7 +20,7 @@ csup   vdd12 0     100n
 
 .control
 save v(vout) v(vdd12) v(xdut.low) v(xdut.active) v(xdut.gn) v(xdut.gp) i(vil)
-tran 1n 45u 0 2n
+tran 1n 45u 0 0.5n
 write startup.raw
 .endc
 .end

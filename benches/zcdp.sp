@@ -67,14 +67,14 @@ let trip_2v_ma = trip2_mv/0.145
 echo "trip_ma = $&trip_ma"
 echo "trip_2v_ma = $&trip_2v_ma"
 
-* the replica scaled to the rectifier (48 mm against 2 um) at the trip
+* the replica scaled to the rectifier (48 mm against 1.3 um) at the trip
 let rrep = 0
 let irep = 0
 let vrep = v(xs1) - v(xd1.xr)
 let ixs = i(vmx1)
 meas tran rrep find vrep at=$&ts1
 meas tran irep find ixs at=$&ts1
-let ron_mohm = rrep/irep/24000*1e3
+let ron_mohm = rrep/irep/36923*1e3
 let trip_rep_ma = trip1_mv/ron_mohm*1e3
 echo "replica_ron_mohm = $&ron_mohm"
 echo "trip_replica_ma = $&trip_rep_ma"
@@ -84,7 +84,7 @@ let vrep2 = v(xs2) - v(xd2.xr)
 let ixs2 = -i(vx2)
 meas tran rrep2 find vrep2 at=$&ts2
 meas tran irep2 find ixs2 at=$&ts2
-let ron2_mohm = rrep2/irep2/24000*1e3
+let ron2_mohm = rrep2/irep2/36923*1e3
 let trip_rep2_ma = trip2_mv/ron2_mohm*1e3
 echo "replica_ron_2v_mohm = $&ron2_mohm"
 echo "trip_replica_2v_ma = $&trip_rep2_ma"

@@ -20,11 +20,13 @@ xpv   PV    PV    VDD12 VDD12 sg13_lv_pmos w=1.6u  l=1u    ng=1
 * ----------------------------------------------------------------------------
 * Rectifier replica and common-gate input stage
 * ----------------------------------------------------------------------------
-* One 2 um finger of gc_rectp with its gate at 0 V. The input current of M1
-* flows through it, so M1 sees VXS less I x R_on x N, with N = 24000 and
-* 6.25 uA, which is 150 mA in the rectifier. Wells sit on their own sources
-* to keep the two inputs free of body effect.
-xmr   XR    VSS   VXS   VXS   sg13_hv_pmos w=2u    l=0.5u  ng=1
+* A 1.3 um slice of a gc_rectp finger with its gate at 0 V. The input
+* current of M1 flows through it, so M1 sees VXS less I x R_on x N, with
+* N = 36900 and 6.25 uA, a trip at 230 mA of rectifier current. The trip sits
+* above 150 mA because the chain behind it (this comparator and gc_drvp)
+* takes 7 to 8.5 ns, and 230 mA centres the turn-off in its window. Wells
+* sit on their own sources to keep the two inputs free of body effect.
+xmr   XR    VSS   VXS   VXS   sg13_hv_pmos w=1.3u  l=0.5u  ng=1
 xm1   A     GF    XR    XR    sg13_hv_pmos w=10u   l=0.5u  ng=2   $ 6.25 uA at 5 uA IB
 xm2   B     GF    VCTL  VCTL  sg13_hv_pmos w=10u   l=0.5u  ng=2
 * Diode plus cross-coupled loads. They sit low enough for the lv input pair

@@ -1,6 +1,6 @@
-=====================================
+======================================
 grabcurrent rectifier: design attempts
-=====================================
+======================================
 
 Each failed attempt at a budget or a row is kept here with its cause and the
 step taken next. Figures name the bench and corner that printed them.
@@ -80,3 +80,135 @@ hv NMOS first-stage loads sat too high for the lv input pair of the gain
 stage at 1.14 V and 0 C, and the delay reached 22 ns (zcdp bench, ss_cold).
 lv NMOS loads fixed it. The delay of 4.4 ns at tt (4.9 ns at ss_hot) still
 misses the 2 ns budget; the turn-off timing is judged on the whole circuit.
+
+2.5 Release delay budget against the bias current
+-------------------------------------------------
+
+The ramp and the threshold both take one fifth of IB, so the R C product sets
+the delay, but the comparator adds about 11 ns at its 1 uA tail. A +/-30%
+change of IB moved the delay to 32.3 and 27.4 ns (dly bench, tt, scratch run),
+and the corners read 29.1, 34.1, 33.0 and 24.9 ns at tt, ss_hot, ss_cold and
+ff_cold: inside +6.5/-5.7 ns, with the comparator's share as the next thing to
+shrink.
+
+3 Bias, divider and VOUT comparator
+===================================
+
+3.1 READY during a slow rail ramp
+---------------------------------
+
+A supply-level gate alone let READY rise about 1.2 us before VDD12 reached
+95% in the 10 us ramp, and no absolute threshold suits both 1.14 V at ss and
+1.26 V at ff. A slew detector (1 pF MIM into an NMOS diode) now holds READY
+low while the rail still rises. Its first sizing gave READY 2.9 us (tt) and
+3.3 us (ss_cold) after 95%, because an 8:1 width ratio mirrored about 17:1 in
+weak inversion and the level gate was too weak at ss_cold. Equal fingers and a
+stronger gate brought it to 0.77 to 1.31 us (bias bench, four corners).
+
+3.2 VOUT comparator delay
+-------------------------
+
+A cross-coupled load gave 190 to 230 ns of delay, because the latched node
+slewed on about 70 nA. Diode loads and a current-comparator second stage
+replaced it. The delay then stood at 40 to 46 ns at ss_cold, limited by the
+first-stage gain: a lower fold current with a mirror gain of 4 (68 to 75 ns),
+partial cross-coupling (50 to 61 ns), a clamped folded cascode (8.7 mV offset
+and a missed trip) and longer second-stage devices (60 ns) did not help. A
+mirror gain of 2, a smaller PMOS mirror and a minimum first inverter reached
+34 ns at ss_cold (vcmp bench).
+
+3.3 VOUT comparator hysteresis
+------------------------------
+
+Hysteresis switched in the second stage gave 5.5 mV at ss_cold and 12.8 mV at
+ff_cold, because it rested on the small fold-minus-tail current. It was moved
+to a sink of about 8% of the tail steered at the input stage, built from a
+series stack of unit devices so that it tracks its mirror: 8.6 to 11.9 mV over
+the corners.
+
+3.4 VOUT comparator offset under mismatch
+-----------------------------------------
+
+Four fixed-seed mismatch samples at tt gave offsets of 0.71, 0.50, 4.92 and
+2.44 mV against 3 mV (vcmp bench). The diode-loaded fold gives the first
+stage a gain of only about 2, so the mismatch of the second-stage mirror
+reaches the input almost undivided. A higher-gain first stage is the next
+step. The mean VOUT rows have 1.7% of margin for it.
+
+4 Whole circuit
+===============
+
+4.1 Power devices held on after their gate fell
+-----------------------------------------------
+
+The first whole-circuit run opened the switch 10 ns late: VX stayed near 0 V
+for 10 ns after GN fell. A bench with an ideal gate step showed the same on
+the 92 mm device written as one instance with ng = 9200, but not on the same
+width written as m copies. The kit gives an instance the bulk resistance of
+one finger (0.002 ng/w, 200 Ohm for 10 um fingers) whatever its ng, so the
+drain junction charge of the whole array passed through 200 Ohm. The power
+devices and the wide driver stages are now m copies of the drawn two-finger
+cell, each with its own tap, and VX follows the gate within 0.3 ns.
+
+4.2 Start-up held in the active state
+-------------------------------------
+
+With active set after 8 zc rises, the start-up bench left the guarded state
+at 17 us with VOUT at 1.9 V. Releases spaced by two hold cycles bring at most
+about 20 mA, so VOUT reached only 2.09 V at 30 us (startup, tt). gc_seq now
+keeps the guarded state, which charges through the body diodes and is
+regulated by low, until the first zc rise with low = 0 after those 8 rises:
+VOUT reaches its threshold at 28.8 us and regulates to 0.10% (startup, tt).
+
+4.3 Whole-circuit simulation time
+---------------------------------
+
+The regulate bench takes about 5 minutes of one core for 30 us and the
+start-up bench about 7.5 minutes for 45 us (tt), against 3 and 5 minutes.
+About 2000 time points fall on each release. With reltol = 1e-3 both
+method=gear and trap stop with 'timestep too small' at a release; method=trap
+with reltol = 1e-4 runs in 3.7 minutes but reads the efficiency 1.4 points
+higher, with a negative residual loss, so it is not used. gear with
+reltol = 1e-4 stays, and the budget is unmet for now.
+
+4.4 Solver stop at a rectifier turn-off
+---------------------------------------
+
+With a maximum step of 2 ns, one of the sixteen regulate runs of the second
+full sign-off run stopped with 'timestep too small' (tt, 2.0 V, at 25.03 us).
+A dump of every node showed the solver taking 0.8 to 2 ns steps through the
+output transition of gc_zcdp, 27 ns after the switch opened, and failing at
+the next step. The same deck completes with a maximum step of 1 ns or 0.5 ns;
+0.5 ns is used in every whole-circuit bench (206,000 points, 4.8 minutes for
+that deck).
+
+4.5 Rectifier turn-off at the slow corners (rectifier_off, attempt 1)
+---------------------------------------------------------------------
+
+With the trip at 150 mA, the first full sign-off run turned the rectifier off
+up to 5.29 ns after its current zero (ss_cold, 2.0 V; 114 of 266 releases
+beyond +3 ns at ss_cold and ss_hot). The chain behind the trip, gc_zcdp at
+4.4 to 4.9 ns and gc_drvp at 2.8 to 3.6 ns, is about 8 ns against the 5 ns of
+the plan, and at ss_cold the bias current of gc_bias is 27% below typical,
+which lowers the trip of gc_zcdp with it. The next step was to raise the trip.
+
+4.6 Rectifier turn-off at the slow corners (rectifier_off, attempt 2)
+---------------------------------------------------------------------
+
+The replica of gc_zcdp was narrowed from 2 um to 1.3 um, which moves the trip
+to 234 mA (zcdp bench, tt). The turn-off now reads -2.8 to -1.4 ns at tt and
+3.0 V, -5.9 to -2.8 ns at ff_cold, and +3.0 to +3.5 ns at ss_cold, still late
+there by 0.5 ns (second full sign-off run). The trip still follows the bias
+current, which falls at ss_cold. The next step is a trip current that does
+not move with the beta multiplier, or a shorter comparator and driver chain.
+
+4.7 Turn-off and opening under mismatch (attempt 1)
+---------------------------------------------------
+
+In the eight fixed-seed mismatch samples at tt and 3.0 V, sample 2 turns the
+rectifier off 17 to 31 ns early and opens the switch 14 to 19 ns early, and
+sample 7 turns the rectifier off 5.3 to 5.4 ns late (second full sign-off
+run). The trip of gc_zcdp is only 28 mV of VX above VOUT, and the switch
+timing rests on offsets of a few mV in gc_zcdn and gc_dly, so input-pair
+mismatch moves both by many ns. The next step is a mismatch analysis of both
+comparators and larger or better-matched input devices.

@@ -285,11 +285,24 @@ def parameter(name):
     return number
 
 
+def arguments(argv, default_name):
+    """[RAW] [--vset VOLTS]; the run folder and SIGNOFF_VSET stand in for both."""
+    argv = list(argv)
+    vset = None
+    if "--vset" in argv:
+        index = argv.index("--vset")
+        try:
+            vset = float(argv[index + 1])
+        except (IndexError, ValueError) as error:
+            raise MeasureError("--vset needs a number") from error
+        del argv[index:index + 2]
+    path = argv[0] if argv else os.path.join(run_folder(), default_name)
+    return path, parameter("vset") if vset is None else vset
+
+
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    path = argv[0] if argv else os.path.join(run_folder(), "regulate.raw")
-    vset = float(argv[1]) if len(argv) > 1 else parameter("vset")
     try:
+        path, vset = arguments(sys.argv[1:] if argv is None else argv, "regulate.raw")
         figures, records = analyse(load(path), vset)
     except (raw.RawError, MeasureError) as error:
         print(f"regulate: {error}", file=sys.stderr)

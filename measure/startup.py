@@ -48,10 +48,8 @@ def analyse(signals, vset):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
     try:
-        path = argv[0] if argv else os.path.join(regulate.run_folder(), "startup.raw")
-        vset = float(argv[1]) if len(argv) > 1 else regulate.parameter("vset")
+        path, vset = regulate.arguments(sys.argv[1:] if argv is None else argv, "startup.raw")
         figures = analyse(regulate.load(path, SIGNALS), vset)
     except (raw.RawError, regulate.MeasureError) as error:
         print(f"startup: {error}", file=sys.stderr)

@@ -29,9 +29,13 @@ module gc_seq (
             guard_count <= '0;
             holds       <= 2'(HOLD_CYCLES);
         end else begin
+            // Releases in the active state bring at most about 20 mA, so the
+            // guarded state, which charges through the body diodes while low
+            // is set, is kept until VOUT has first reached its threshold.
             if (!active) begin
-                guard_count <= guard_count + 3'd1;
-                if (guard_count == 3'(GUARD_CYCLES - 1))
+                if (guard_count != 3'(GUARD_CYCLES - 1))
+                    guard_count <= guard_count + 3'd1;
+                else if (!low)
                     active <= 1'b1;
             end
 

@@ -120,5 +120,6 @@ def test_missing_vector_fails(tmp_path):
     rawfile.write(path, {"time": [0.0, 1e-9, 2e-9], "v(vout)": [3.0, 3.0, 3.0]})
     with pytest.raises(regulate.MeasureError):
         regulate.load(path)
-    assert regulate.main([str(path), "3.0"]) == 1
-    assert regulate.main([str(tmp_path / "absent.raw"), "3.0"]) == 1
+    assert regulate.main([str(path), "--vset", "3.0"]) == 1
+    assert regulate.main([str(tmp_path / "absent.raw"), "--vset", "3.0"]) == 1
+    assert regulate.main([str(path), "--vset"]) == 1
