@@ -196,19 +196,20 @@ which lowers the trip of gc_zcdp with it. The next step was to raise the trip.
 ---------------------------------------------------------------------
 
 The replica of gc_zcdp was narrowed from 2 um to 1.3 um, which moves the trip
-to 234 mA (zcdp bench, tt). The turn-off now reads -2.8 to -1.4 ns at tt and
-3.0 V, -5.9 to -2.8 ns at ff_cold, and +3.0 to +3.5 ns at ss_cold, still late
-there by 0.5 ns (second full sign-off run). The trip still follows the bias
-current, which falls at ss_cold. The next step is a trip current that does
-not move with the beta multiplier, or a shorter comparator and driver chain.
+to 234 mA (zcdp bench, tt). In the signoff run on 97a714f the turn-off reads
+-2.8 to -1.3 ns at tt and 3.0 V, -5.8 to -2.8 ns at ff_cold, and +3.0 to
++3.57 ns at ss_cold, still late there by 0.57 ns. The trip still follows the
+bias current, which falls at ss_cold. The next step is a trip current that
+does not move with the beta multiplier, or a shorter comparator and driver
+chain.
 
 4.7 Turn-off and opening under mismatch (attempt 1)
 ---------------------------------------------------
 
-In the eight fixed-seed mismatch samples at tt and 3.0 V, sample 2 turns the
-rectifier off 17 to 31 ns early and opens the switch 14 to 19 ns early, and
-sample 7 turns the rectifier off 5.3 to 5.4 ns late (second full sign-off
-run). The trip of gc_zcdp is only 28 mV of VX above VOUT, and the switch
+In the eight fixed-seed mismatch samples at tt and 3.0 V (signoff run on
+97a714f), sample 2 turns the rectifier off 17 to 31 ns early and opens the
+switch 14 to 19 ns early, and sample 7 turns the rectifier off 5.3 to 5.4 ns
+late. The trip of gc_zcdp is only 28 mV of VX above VOUT, and the switch
 timing rests on offsets of a few mV in gc_zcdn and gc_dly, so input-pair
 mismatch moves both by many ns. The next step is a mismatch analysis of both
 comparators and larger or better-matched input devices.

@@ -1,0 +1,162 @@
+# grabcurrent rectifier
+
+grabcurrent is a 6.78 MHz resonant current-mode regulating rectifier, hard IP
+in IHP SG13G2 for the wireless power receiver of an implantable neural
+stimulator. It makes one rail, VOUT, of 2.0 V or 3.0 V (chosen by the RANGE
+pin) at up to 12 mA.
+
+The receive coil L2 and an external C2 form a series loop between the switch
+node VX and ground. While the hv NMOS switch is closed the loop rings and its
+current builds over whole cycles to about 0.5 A peak. A quarter period after a
+detected rising current zero the switch opens at the current peak, VX flies up
+to VOUT, and the hv PMOS rectifier passes about 10 nC into VOUT before it turns
+off just ahead of its current zero. A hysteretic comparator on VOUT decides
+each cycle whether to release or hold, and the sequencer allows at most one
+release in three cycles so that the loop refills in between. Below 1.5 V the
+IP has no control rail and the body diodes of both power devices form a
+passive half-wave rectifier.
+
+## 1 Block diagram
+
+```
+  receive loop       power stage
+  L2, C2 ------ VX --+-- gc_swn (hv NMOS) ---------------- VSS
+                     |       ^ gn (0 .. VOUT)
+                     +-- gc_rectp (hv PMOS) -------------- VOUT --- 1 uF, load
+                             ^ gp (VOUT .. 0)
+       gc_drvn <- fire, zc, arm, active, low, ready      (supply VDRV)
+       gc_drvp <- pon, pen, zc, gn                       (supply VDRV)
+
+  VXS ------------> gc_zcdn -- zc --> gc_dly -- fire --> gc_drvn
+  VXS, VCTL ------> gc_zcdp -- pon -----------------------> gc_drvp
+  VCTL -> gc_vdiv -- vfb --> gc_vcmp (against VREF) -- low --+--> gc_drvn
+  VDD12 -> gc_bias -- bias currents to all blocks, ready ----+
+                                                             v
+                            zc, low, ready --> gc_seq --> arm, active, pen
+```
+
+## 2 Results
+
+The table below is spec/table.md of `signoff run signoff/grabcurrent.toml`
+on commit 97a714f (2026-12-21), with every analog block on transistors as
+schematics with estimated wire loads, at the four corners tt, ss_hot (1.14 V,
+85 C), ss_cold (1.14 V, 0 C) and ff_cold (1.26 V, 0 C) and eight fixed-seed
+mismatch samples at tt. No block is drawn yet, so no figure comes from an
+extracted layout. Rows not measured have no bench yet; those and every missed
+row are listed with their reasons in `signoff/pending`.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| mean VOUT against the selected range, transistors | at most 3 | 0.27323 | % | ff_cold iload=0.012 k=0.1 vset=2.0 | 0.012491 | 0.27323 | met on the schematic |
+| VOUT peak to peak, transistors | at most 60 | 38.59 | mV | ss_hot iload=0.012 k=0.1 vset=3.0 | 9.1288 | 38.59 | met on the schematic |
+| load power over power delivered by the receive coil, transistors | at least 70 | 77.452 | % | tt iload=0.012 k=0.1 vset=3.0 | 77.452 | 77.452 | met on the schematic |
+| load power over power delivered by the receive coil, transistors | at least 62 | 70.676 | % | ss_cold iload=0.012 k=0.1 vset=3.0 | 70.676 | 80.558 | met on the schematic |
+| rectifier turn-off after its current zero, every release, transistors | at least -8, at most 3 | 3.5669 | ns | ss_cold iload=0.012 k=0.1 vset=3.0 | -5.8026 | 3.5669 | missed on the schematic |
+| switch opening after the loop current peak, every release, transistors | at least -15, at most 15 | 8.9913 | ns | ss_cold iload=0.012 k=0.1 vset=2.0 | -6.4622 | 8.9913 | met on the schematic |
+| as rectifier_off, fixed-seed mismatch samples | at least -8, at most 3 | -31.378 | ns | tt iload=0.012 k=0.1 vset=3.0 sample 2 | -31.378 | 5.414 | missed on the schematic |
+| as switch_open, fixed-seed mismatch samples | at least -15, at most 15 | -19.235 | ns | tt iload=0.012 k=0.1 vset=3.0 sample 2 | -19.235 | 12.955 | missed on the schematic |
+| VDD12 plus VOUT supply current, gate drive excluded, transistors | at most 120 | 81.779 | uA | tt iload=0.012 k=0.1 vset=3.0 | 81.779 | 81.779 | met on the schematic |
+| stretch goal, transistors | at least 78 | 77.452 | % | tt iload=0.012 k=0.1 vset=3.0 | 77.452 | 77.452 | missed on the schematic (stretch) |
+| from 0 V, passive start, then regulation at 3.0 V, transistors | at most 3 | 0.14064 | % | tt iload=0.006 k=0.1 vset=3.0 | 0.14064 | 0.14064 | met on the schematic |
+| from 0 V, passive start, then regulation at 3.0 V, transistors | at most 3 | 0.21053 | % | ff_cold iload=0.006 k=0.1 vset=3.0 | 0.045472 | 0.21053 | met on the schematic |
+| beta multiplier within 5% of its final current after VDD12 rises, transistors | at most 2 | 0 | us | tt | 0 | 0 | met on the schematic |
+| worst mean VOUT error, both ranges, 1 to 12 mA, k 0.07 to 0.15, model | at most 3 |  | % |  |  |  | not measured |
+| worst VOUT peak to peak over the same grid, model | at most 150 |  | mV |  |  |  | not measured |
+| from 0 V at 1 mA and k 0.15 to within 3% of 3.0 V, model | at most 300 |  | us |  |  |  | not measured |
+| highest VOUT in the same start-up, model | at most 3.15 |  | V |  |  |  | not measured |
+| stretch goal, the same start-up at k 0.07, model | at most 150 |  | us |  |  |  | not measured (stretch) |
+| model efficiency against transistors at 3.0 V, 12 mA, k 0.1 | at most 3 |  | points |  |  |  | not measured |
+| self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
+| checks made by the same bench | at least 1 |  |  |  |  |  | not measured |
+| outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
+| outputs checked by the reset test | at least 1 |  |  |  |  |  | not measured |
+| routing DRC and antenna violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack, slow Liberty, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack, slow Liberty, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst setup slack, fast Liberty, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack, fast Liberty, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+
+The whole circuit regulates at every corner: the rectifier turn-off is late
+by up to 0.57 ns at ss_cold, and two of the eight mismatch samples miss the
+timing rows. The regulate bench prints the per-release figures (peak current,
+slope at the zero, spacing, gp pulses, body-diode intervals, reverse charge,
+gate-to-drain voltages) and the split of the losses; doc/design_review.rst
+keeps them against the plan. The two plots below come from the same run
+(regulate, tt, 3.0 V) and were written by doc/plot_regulate.py.
+
+![Regulation at 3.0 V](doc/regulation.png)
+
+![One release](doc/release.png)
+
+## 3 Use
+
+The project needs ngspice 45 with d_cosim, Verilator, the IHP SG13G2 PDK under
+`PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the project's
+sign-off tool. `signoff` runs every bench at the corners of the specification
+and holds each figure to its limit; the last line of its report is the
+verdict, and only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that
+every failing item is listed in `signoff/pending`).
+
+The two commands are:
+
+```
+make demo    # regulation at 3.0 V, 12 mA, k 0.1, typical corner, with its figures
+make test    # measurement tests, then signoff run on signoff/grabcurrent.toml
+```
+
+`.ci/run` installs the Python packages, builds the sequencer library from its
+source, runs `make test` and prints `signoff/pending`.
+
+## 4 Pins
+
+The pins of gc_top are listed below in port order. VXS, VCTL and VDRV join
+their power nets at the pads. They are separate so that the comparators sense
+the device terminals and so that gate drive and control current can be
+measured.
+
+| Pin   | Kind          | Function                                                      |
+|-------|---------------|---------------------------------------------------------------|
+| VX    | power         | switch node, receive loop terminal                            |
+| VXS   | sense         | VX sense for both comparators, tied to VX                     |
+| VOUT  | power         | output, PMOS source and n-well, 1 uF external                 |
+| VCTL  | supply, sense | VOUT-domain control supply, VOUT sense of gc_zcdp and divider |
+| VDRV  | supply        | supply of both gate drivers, tied to VOUT                     |
+| VSS   | ground        | single ground, switch source and loop return                  |
+| VDD12 | supply        | control rail, 1.14 to 1.26 V, present once VOUT > 1.5 V       |
+| VREF  | analog input  | 1.0 V reference                                               |
+| RANGE | logic (VDD12) | 0 selects 2.0 V, 1 selects 3.0 V                              |
+
+VDD12 missing while VOUT is above 1.5 V is outside the specification. The
+passive rectifier would then drive VOUT far beyond its range.
+
+## 5 Operating states
+
+The states of the power stage are listed below. ready comes from gc_bias once
+its current is established and is the sequencer's only reset.
+
+| State   | Condition                    | Switch                                             | Rectifier                              |
+|---------|------------------------------|----------------------------------------------------|----------------------------------------|
+| passive | VDD12 absent or ready = 0    | open, body diode                                   | off, body diode                        |
+| guarded | ready = 1, active = 0        | open while low = 1 and zc = 1, closed at zc low     | off, body diode                        |
+| active  | active = 1                   | closed, opened by fire when armed, closed at zc low | on once per release, off at the pon fall |
+
+gc_seq leaves the guarded state at the first zc rise with low = 0, once at
+least 8 zc rises have passed after ready. Releases in the active state bring
+at most about 20 mA, so the guarded state, which charges through the body
+diodes, carries VOUT up to its threshold during start-up. At each zc rise in
+the active state, arm takes the sampled low, but only after two hold cycles
+since the last release.
+
+## 6 Files
+
+The sources are laid out as follows.
+
+| Path              | Contents                                                    |
+|-------------------|-------------------------------------------------------------|
+| circuits/         | one SPICE subcircuit per block, and gc_top                  |
+| rtl/gc_seq.sv     | the sequencer, built into a d_cosim library by the Makefile |
+| benches/          | ngspice decks of the specification rows and block benches   |
+| measure/          | Python measurements run after the whole-circuit benches     |
+| tests/            | pytest tests of the measurements                            |
+| signoff/          | sign-off configuration, locked limits, pending list         |
+| doc/              | design review table and record of failed attempts           |
