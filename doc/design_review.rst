@@ -38,8 +38,10 @@ has not yet shown the fix.
      - regulate prints per release the peak current, slope and spacing; the
        logic bench checks the spacing.
      - Regulate at tt and 3.0 V in the signoff run on 97a714f: at least 3
-       cycles apart, 0.43 to 0.53 A, 18.8 to 23.1 mA/ns at the zero. The
-       logic bench is open.
+       cycles apart, 0.43 to 0.53 A, 18.8 to 23.1 mA/ns at the zero. Open
+       for headroom: at ss_cold every release comes at the 3-cycle limit and
+       VOUT rests at its lower threshold (design attempt 4.8). The logic
+       bench is open.
    * - 2
      - Rectifier turn-off misses its window: early in bursts with a fixed
        200 mA trip, late at 2.0 V with a 7 ns chain.
@@ -59,8 +61,8 @@ has not yet shown the fix.
        re-armed only by the next ZC fall.
      - zcdp_tail bench (current ramp with a diode tail); regulate counts gp
        pulses and the reverse charge.
-     - Met at tt. zcdp_tail at tt, ss_cold and ff_cold: one gp pulse, no
-       reverse charge. Regulate at tt and 3.0 V (signoff run on 97a714f):
+     - Met at tt. zcdp_tail at tt, ss_hot, ss_cold and ff_cold (signoff sim
+       on 232c906): one gp pulse, no reverse charge. Regulate at tt and 3.0 V (signoff run on 97a714f):
        one pulse in each of 32 releases, 0.027 nC of reverse charge.
    * - 4
      - Every loss of control falls back to the passive rectifier, which
@@ -72,7 +74,8 @@ has not yet shown the fix.
      - startup and startup_slow (1 us and 10 us rail ramps) print the peak
        VOUT; the model run with active held back is open.
      - Met for the start-up benches: peak VOUT 3.021 V with the 1 us ramp
-       and 3.022 V with the 10 us ramp (tt), at most 3.024 V over the
+       and 3.022 V with the 10 us ramp (tt, startup_slow by signoff sim on
+       232c906), at most 3.024 V over the
        corners (signoff run on 97a714f), against 3.15 V. The model run is
        open.
    * - 5
@@ -117,7 +120,8 @@ has not yet shown the fix.
        reset while ZC is low.
      - regulate_glitch: 5 mV, 2 ns on the sense at each falling zero; every
        opening must carry positive current.
-     - Met at tt. regulate_glitch put 176 pulses on the sense line after
+     - Met at tt. regulate_glitch (signoff sim on 232c906) put 176 pulses
+       on the sense line after
        the sequencer became active: no extra ZC rise, and all 32 openings
        carried 0.43 A or more.
    * - 10

@@ -213,3 +213,18 @@ late. The trip of gc_zcdp is only 28 mV of VX above VOUT, and the switch
 timing rests on offsets of a few mV in gc_zcdn and gc_dly, so input-pair
 mismatch moves both by many ns. The next step is a mismatch analysis of both
 comparators and larger or better-matched input devices.
+
+4.8 No release headroom at ss_cold
+----------------------------------
+
+At ss_cold, 12 mA and k 0.1, every release comes at the 3-cycle limit of the
+sequencer (43 of 43 at 3.0 V) and brings 6.4 nC on average against 8.5 to
+11 nC at tt, so VOUT rests at its lower threshold (2.992 V mean) and LOW
+never falls again. The regulate figures there come from the last 10 us of the
+run, because no whole regulation cycle exists. Mismatch sample 6 does the
+same at 4.8 nC and 2.928 V, 2.4% below its set point (signoff run on
+97a714f). The rows still hold, but the plan's 30% of headroom is gone. The
+opening at ss_cold lies 7.7 to 8.1 ns after the peak, past the largest
+current, and the rectifier R_on is 16% higher there. The next step is to
+find where the charge per release is lost before the release rate or the
+switch timing is changed.

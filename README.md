@@ -78,7 +78,9 @@ row are listed with their reasons in `signoff/pending`.
 
 The whole circuit regulates at every corner: the rectifier turn-off is late
 by up to 0.57 ns at ss_cold, and two of the eight mismatch samples miss the
-timing rows. The regulate bench prints the per-release figures (peak current,
+timing rows. At ss_cold the releases run at their 3-cycle limit and VOUT
+rests at its lower threshold, so the vout_error and ripple figures there come
+from the last 10 us of the run rather than from whole regulation cycles. The regulate bench prints the per-release figures (peak current,
 slope at the zero, spacing, gp pulses, body-diode intervals, reverse charge,
 gate-to-drain voltages) and the split of the losses; doc/design_review.rst
 keeps them against the plan. The two plots below come from the same run
