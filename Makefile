@@ -2,14 +2,18 @@
 # Makefile -- build, demo and test of the regulating rectifier
 # ----------------------------------------------------------------------------
 
-CONFIG := signoff/grabcurrent.toml
-COSIM  := build/cosim/gc_seq.so
+CONFIG  := signoff/grabcurrent.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+COSIM   := build/cosim/gc_seq.so
+LAYOUTS := build/layout/gc_dly.gds
 
-.PHONY: all cosim demo test clean
+.PHONY: all cosim layout demo test mismatch-2v clean
 
-all: cosim
+all: cosim layout
 
 cosim: $(COSIM)
+
+layout: $(LAYOUTS)
 
 # vlnggen names its library after a .v source, so the SystemVerilog file is
 # linked under that name in the build folder.
@@ -20,12 +24,21 @@ $(COSIM): rtl/gc_seq.sv
 	cd build/cosim && ngspice vlnggen gc_seq.v > vlnggen.log 2>&1
 	test -f $(COSIM)
 
+build/layout/%.gds: layout/%.py
+	mkdir -p build/layout
+	python3 $< $@
+
 demo: $(COSIM)
 	signoff sim $(CONFIG) regulate --corner tt --at vset=3.0
 
-test: $(COSIM)
+# Every configuration is signed off, and a failure of one fails the target
+test: $(COSIM) $(LAYOUTS)
 	python3 -m pytest -q tests
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# The whole-circuit mismatch samples at 2.0 V, longer than CI allows
+mismatch-2v: $(COSIM)
+	signoff sim $(CONFIG) regulate --corner tt --at vset=2.0 --samples 8 --out build/mismatch-2v
 
 clean:
 	rm -rf build

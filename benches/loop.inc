@@ -2,14 +2,14 @@
 * loop.inc -- coupled coils, pads, output and load
 * ----------------------------------------------------------------------------
 * Shared by the whole-circuit benches. The deck drives vdd12 (the control
-* rail at the pad side of its meter) and joins vxsm to vxsg.
+* rail at the pad side of its meter), joins vxsm to vxsg and sets tx_start.
 
 .param period      = {1/6.78e6}
 .param rload       = {vset/iload}
 .param range_level = {vset > 2.5 ? vdd : 0}
 
 * Transmitter and coupled coils
-vtx    tx    0     pulse({-vtx} {vtx} 0 2n 2n {period/2-2n} {period})
+vtx    tx    0     pulse({-vtx} {vtx} {tx_start} 2n 2n {period/2-2n} {period})
 rtx    tx    t1    0.5
 l1     t1    t2    950n
 r1     t2    t3    0.81

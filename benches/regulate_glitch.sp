@@ -1,6 +1,10 @@
 * grabcurrent regulation with a 5 mV glitch on VXS at each falling zero
 
 .param vset = 3.0  iload = 0.012  k = 0.1
+* The transmitter starts once the control rail and the bias are up, so the
+* loop fills with the rectifier already in its guarded state. VOUT starts
+* above vset by the charge the load takes before that.
+.param tx_start = 3u
 .include benches/loop.inc
 .include circuits/gc_top.sp
 
@@ -13,25 +17,29 @@ vsup   sup   0     pwl(0 0 1u {vdd})
 rsup   sup   vdd12 1
 csup   vdd12 0     100n
 
-.ic v(vout)={vset}
+.ic v(vout)={vset + iload*tx_start/1u}
 .option method=gear reltol=1e-4
 
 .control
+set num_threads=1
 save v(vout) v(vx) v(term) v(vdd12) v(xdut.gn) v(xdut.gp) v(xdut.low) v(xdut.active)
 + i(vil) i(vmout) i(vmload) i(vm12) i(vmctl) i(vmxs) i(vmdrv) v(vxsg) v(vxsm) v(xdut.zc)
-tran 1n 30u 0 0.5n
+tran 1n 20u 0 0.5n
 write regulate.raw
 
 * Glitches applied, and ZC rises against rising zeros of the loop current,
-* both counted once the sequencer is active
+* both counted once the sequencer is active. ZC rises are counted 20 ns
+* longer, so that a zero just before the end keeps its ZC rise.
 let glitch = (v(vxsg) - v(vxsm)) gt 2.5m
 let zc_high = v(xdut.zc) gt 0.6
 let current_up = i(vil) gt 0
 let last = length(glitch) - 1
 let before = last - 1
-let late = time[1,$&last] gt 4u
+let after = time[1,$&last]
+let late = (after gt 6u) * (after lt 19.9u)
+let late_zc = (after gt 6u) * (after lt 19.92u)
 let glitch_rises = late * ((glitch[1,$&last] - glitch[0,$&before]) gt 0.5)
-let zc_rises = late * ((zc_high[1,$&last] - zc_high[0,$&before]) gt 0.5)
+let zc_rises = late_zc * ((zc_high[1,$&last] - zc_high[0,$&before]) gt 0.5)
 let zero_rises = late * ((current_up[1,$&last] - current_up[0,$&before]) gt 0.5)
 let glitches = mean(glitch_rises) * length(glitch_rises)
 let extra_zc = (mean(zc_rises) - mean(zero_rises)) * length(zc_rises)

@@ -2,6 +2,7 @@
 
 .param ramp_us = 10
 .param vset = 3.0  iload = 0.006  k = 0.1
+.param tx_start = 0
 .include benches/loop.inc
 .include circuits/gc_top.sp
 
@@ -20,6 +21,7 @@ csup   vdd12 0     100n
 .option method=gear reltol=1e-4
 
 .control
+set num_threads=1
 save v(vout) v(vdd12) v(xdut.low) v(xdut.active) v(xdut.gn) v(xdut.gp) i(vil)
 tran 1n 45u 0 0.5n
 write startup.raw

@@ -10,7 +10,7 @@
 xp0   IB    IB    VCTL  VCTL  sg13_hv_pmos w=8u    l=0.5u  ng=2
 * The input pair takes its gates through a low-pass filter, so that the kick
 * of VXS through the input gate capacitance stays off the bias
-xrg   IB    GF    VSS   rppd w=0.5u l=20u b=0                      $ about 100 kOhm
+xrg   IB    GF    VSS   rppd w=0.5u l=20u b=0                      $ about 10 kOhm, 1.5 ns with xcg
 xcg   GF    VCTL  cap_cmim w=10u l=10u                             $ about 150 fF
 xpn   NB    IB    VCTL  VCTL  sg13_hv_pmos w=3.2u  l=0.5u  ng=1   $ 2 uA from VCTL
 xnb   NB    NB    VSS   VSS   sg13_hv_nmos w=2.8u  l=0.6u  ng=1
@@ -20,14 +20,16 @@ xpv   PV    PV    VDD12 VDD12 sg13_lv_pmos w=1.6u  l=1u    ng=1
 * ----------------------------------------------------------------------------
 * Rectifier replica and common-gate input stage
 * ----------------------------------------------------------------------------
-* A 1.3 um slice of a gc_rectp finger with its gate at 0 V. The input
+* A 1.2 um slice of a gc_rectp finger with its gate at 0 V. The input
 * current of M1 flows through it, so M1 sees VXS less I x R_on x N, with
-* N = 36900 and 6.25 uA, a trip at 230 mA of rectifier current. The trip sits
-* above 150 mA because the chain behind it (this comparator and gc_drvp)
-* takes 7 to 8.5 ns, and 230 mA centres the turn-off in its window. Wells
-* sit on their own sources to keep the two inputs free of body effect.
-xmr   XR    VSS   VXS   VXS   sg13_hv_pmos w=1.3u  l=0.5u  ng=1
-xm1   A     GF    XR    XR    sg13_hv_pmos w=10u   l=0.5u  ng=2   $ 6.25 uA at 5 uA IB
+* N = 40000 and 6.25 uA: 230 mA against the slice's own R_on, 200 mA
+* against gc_rectp with its metal. The trip sits above 150 mA because the
+* chain behind it (this comparator and gc_drvp) takes 7 to 8.5 ns. Both
+* n-wells sit on VCTL. With M1's well on the replica node the release step
+* kicked the common gate by 0.35 V through the well capacitance and the
+* turn-off came 3 ns late at ss_cold; on VCTL the kick is about 0.06 V.
+xmr   XR    VSS   VXS   VXS   sg13_hv_pmos w=1.2u  l=0.5u  ng=1
+xm1   A     GF    XR    VCTL  sg13_hv_pmos w=10u   l=0.5u  ng=2   $ 6.25 uA at 5 uA IB
 xm2   B     GF    VCTL  VCTL  sg13_hv_pmos w=10u   l=0.5u  ng=2
 * Diode plus cross-coupled loads. They sit low enough for the lv input pair
 * of the gain stage at 1.14 V and cold, and the diode holds A under 1 V when

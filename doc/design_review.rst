@@ -37,11 +37,12 @@ has not yet shown the fix.
        each release).
      - regulate prints per release the peak current, slope and spacing; the
        logic bench checks the spacing.
-     - Regulate at tt and 3.0 V in the signoff run on 97a714f: at least 3
-       cycles apart, 0.43 to 0.53 A, 18.8 to 23.1 mA/ns at the zero. Open
-       for headroom: at ss_cold every release comes at the 3-cycle limit and
-       VOUT rests at its lower threshold (design attempt 4.8). The logic
-       bench is open.
+     - Met at k 0.1. Regulate at tt and 3.0 V: at least 3 cycles apart,
+       0.43 to 0.53 A, 18.8 to 23.1 mA/ns at the zero (signoff run on
+       97a714f). The logic bench checks the two hold cycles on every
+       release (logic rows met). Open for headroom at k 0.15: at ss_cold
+       and 12 mA every release comes at the 3-cycle limit with 5.4 nC, and
+       VOUT sags (model_vout_error, design attempt 4.9).
    * - 2
      - Rectifier turn-off misses its window: early in bursts with a fixed
        200 mA trip, late at 2.0 V with a 7 ns chain.
@@ -50,9 +51,11 @@ has not yet shown the fix.
        through an hv PMOS replica, and a short driver chain.
      - rectifier_off and rectifier_off_mismatch rows on every release, both
        ranges, every corner.
-     - Open. Signoff run on 97a714f: -2.8 to -1.3 ns at tt and 3.0 V, but
-       up to +3.57 ns at ss_cold, and -31.4 to +5.4 ns under mismatch
-       (design attempts 4.5 to 4.7).
+     - Open. The corners hold except one release at ss_cold and 2.0 V
+       (+3.18 ns), but the mismatch samples reach -17.4 ns, because the
+       offset of gc_zcdp is about 9 mV against its 25 mV trip (design
+       attempts 2.7, 2.8 and 4.5 to 4.8). An adaptive trip is the next
+       step.
    * - 3
      - The PMOS turns on again in the body-diode tail after its early
        turn-off and conducts in reverse.
@@ -61,9 +64,9 @@ has not yet shown the fix.
        re-armed only by the next ZC fall.
      - zcdp_tail bench (current ramp with a diode tail); regulate counts gp
        pulses and the reverse charge.
-     - Met at tt. zcdp_tail at tt, ss_hot, ss_cold and ff_cold (signoff sim
-       on 232c906): one gp pulse, no reverse charge. Regulate at tt and 3.0 V (signoff run on 97a714f):
-       one pulse in each of 32 releases, 0.027 nC of reverse charge.
+     - Met. zcdp_tail at tt, ss_hot, ss_cold and ff_cold with the present
+       gc_zcdp (signoff sim on the work tree of this change): one gp pulse
+       and no reverse charge at each corner.
    * - 4
      - Every loss of control falls back to the passive rectifier, which
        drives VOUT towards 6 to 14 V.
@@ -120,18 +123,22 @@ has not yet shown the fix.
        reset while ZC is low.
      - regulate_glitch: 5 mV, 2 ns on the sense at each falling zero; every
        opening must carry positive current.
-     - Met at tt. regulate_glitch (signoff sim on 232c906) put 176 pulses
-       on the sense line after
-       the sequencer became active: no extra ZC rise, and all 32 openings
-       carried 0.43 A or more.
+     - Met at tt. regulate_glitch with the present gc_zcdn and the
+       period-tracking gc_dly (signoff sim on the work tree of this change)
+       put 94 pulses on the sense line between 6 and 19.9 us: no extra ZC
+       rise, and every one of the 24 openings carried 0.37 A or
+       more.
    * - 10
      - The switch-opening budget is thin at ff_cold.
      - moderate
-     - Finding 1, and gc_dly timed by R and C alone.
-     - switch_open rows at every corner; dly bench at four corners.
-     - Met. dly bench: 29.1, 34.1, 33.0 and 24.9 ns at tt, ss_hot, ss_cold
-       and ff_cold (+5.0/-4.2 ns against +6.5/-5.7 ns); switch_open stays
-       within -6.5 to +9.0 ns at every corner (signoff run on 97a714f).
+     - Finding 1, and gc_dly timed by the loop period: it holds a ramp over
+       the last ZC period and fires at a fixed fraction of it, so R, C and
+       the bias current drop out.
+     - switch_open and switch_open_mismatch rows at every corner; dly bench
+       at four corners, extracted from its layout.
+     - Met. The drawn gc_dly reads 25.8 to 27.1 ns over the corners
+       (signoff run of its own configuration), and switch_open stays within
+       -3.4 to +4.7 ns at every corner and in every mismatch sample.
 
 3 Efficiency and losses
 =======================
@@ -172,3 +179,38 @@ This gives 77.5% against the 70% row. The body-diode intervals of 3.1 to
 3.7 ns, against a budget of 2 ns each, are the largest overrun. Note that
 the figures move by about 0.6 points with the solver's step limit (76.8%
 with a 2 ns limit, 77.5% with 0.5 ns).
+
+4 Second review of the plan
+===========================
+
+A second reading of the plan and the specification, without simulation,
+reported the case below. It was checked with the shortest runs that show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 24 20 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - 11
+     - The rectifier turn-off has no offset budget, and mismatch runs only
+       at 3.0 V. An untrimmed offset of 6 mV across the rectifier moves the
+       trip by 75 mA, about 3.2 ns, and the 2.0 V range, where the plan
+       left 0 to 1.5 ns of margin, has no mismatch run.
+     - serious
+     - The trip of gc_zcdp is raised to 200 mA and its input n-well moved to
+       VCTL, which keeps it near the middle of the window at both ranges
+       over the corners. The turn-off chain (gc_bias, power devices,
+       gc_zcdp, gc_drvp) gets rows of its own at 2.0 and 3.0 V, over the
+       corners and in eight mismatch samples, and the whole-circuit
+       mismatch run at 2.0 V is the make target mismatch-2v.
+     - turnoff bench: rows rectifier_off_chain and
+       rectifier_off_chain_mismatch; zcdp bench with IB from gc_bias.
+     - Open. The case holds: the trip sigma is about 65 mA (9 mV) in the
+       zcdp bench, the chain rows read -9.6 to +0.9 ns under mismatch, and
+       rectifier_off_mismatch misses at 3.0 V too. Both mismatch rows stay
+       pending until the adaptive trip of design attempt 2.8 is built.

@@ -91,6 +91,82 @@ and the corners read 29.1, 34.1, 33.0 and 24.9 ns at tt, ss_hot, ss_cold and
 ff_cold: inside +6.5/-5.7 ns, with the comparator's share as the next thing to
 shrink.
 
+2.6 Release delay over corners and mismatch
+-------------------------------------------
+
+The R C delay of 2.5 still moved the opening from -6.5 ns (ff_cold) to
++8.9 ns (ss_cold) after the peak, and mismatch sample 6 opened 13 ns late
+(signoff run on 97a714f). A late opening costs charge: at ss_cold a release
+brought 6.5 nC against 9.7 nC at tt, and the regulator had no headroom left.
+gc_dly now integrates a fixed current over a whole ZC period on one of two
+MIM capacitors, holds it, and fires when a ramp of the same current on a
+capacitor 11 times smaller reaches it, so R, C and IB drop out of the delay.
+The dly bench reads 25.4 to 26.6 ns over the four corners and a sigma of
+0.45 ns over eight samples at tt, against 0.91 ns before. In the whole
+circuit at 3.0 V the opening now lies between -5.9 ns (ff_cold) and +0.2 ns
+(ss_cold), and ss_cold reaches 73.7% efficiency (signoff sim on the work
+tree, before the comparator changes below).
+
+2.7 Rectifier comparator under mismatch (attempts 2 and 3)
+----------------------------------------------------------
+
+With IB taken from a real gc_bias, the zcdp bench showed a trip sigma of
+about 12 mV over eight samples at tt (8.7 to 50.6 mV), dominated by the
+gain stage's cross-coupled lv loads of 0.06 to 0.1 um2, and a trip that
+falls from 183 mA at tt to 134.5 mA at ss_cold with IB. A trip current set
+by an lv NMOS threshold over rppd moved only -5% to +7.5% over the corners,
+but its self-biased reference collapsed when the VX step kicked the common
+gate (17 ns delay), and a version fed from IB still took 9.2 ns because the
+gate node settled for 20 ns after the kick. Neither version was kept.
+
+2.8 Rectifier comparator with a resistor-set trip (attempt 4)
+------------------------------------------------------------
+
+A rebuilt gc_zcdp without positive feedback (hv PMOS pair of 20 um2 a side
+behind hv cascodes, rppd loads, an lv gain stage and a five-transistor output
+stage, the trip current set by an lv NMOS threshold over 205 kOhm of rppd)
+reached a trip sigma of 2.1 mV at 3.0 V over eight samples and a trip of 292
+to 317 mA over the corners (zcdp bench). On the 20 mA/ns ramp of the turnoff
+bench it turned off between -2.8 and +0.6 ns at every corner and sample. In
+the whole circuit it turned off up to 8.8 ns early (ff_cold, 3.0 V), because
+the loop current falls more slowly than 20 mA/ns at 300 mA, its turn-on took
+4.8 ns against 2.2 ns, which lengthened the body-diode interval and cost two
+points of efficiency at tt, and at ss_cold the operating point failed, so the
+run started from VOUT = 0 V and never left the guarded state. It was not
+kept. Its one change that carries over is the n-well of the input device on
+VCTL instead of the replica node, which took the gate kick from 0.35 V to
+0.06 V and brought the ss_cold turn-off back inside its window. A larger first stage without
+the cross-coupled gain-stage loads brought the trip sigma from 65 mA to
+33 mA but lengthened the delay from 4.5 to 7.3 ns (zcdp bench, tt). Offsets
+of a few mV against a 25 mV trip leave no room for a fixed trip: the next
+step is an adaptive trip that counts, after each release, whether the PMOS
+body diode conducted behind the turn-off, and moves a trim current of the
+replica by one step (the digital correction of the falling-edge detector in
+Kim, Park and Kim, A 13.56-MHz Wireless Power Transfer System With a Wide
+Operating Distance and Load Range for Biometric Smartcards, section III.B).
+That changes gc_seq and the plan, and needs its own review.
+
+2.9 Zero-crossing comparator under mismatch
+-------------------------------------------
+
+In eight fixed-seed samples at tt the first gc_zcdn lost a trip or its
+hysteresis in four (zcdn bench), and at ss_hot and ss_cold ZC stayed high
+during the body-diode window (1.13 V and 0.62 V). Its hv input pair of
+10 um by 0.6 um and its weak-inversion cross-coupled loads gave about 4 mV of
+offset sigma. A common-gate lv NMOS pair behind hv pass devices with rhigh
+loads reached an expected 0.7 mV, but the -0.8 V step coupled through the
+input gates onto the shared bias and switched every tail off, and the rhigh
+sheet mismatch gave 1 mV of sigma with one sample at +2.8 mV. Removing the
+small rising-side hysteresis current let ZC rise falsely 15 ns after the body
+diode in two to six of eight samples. The circuit in place has 50 um by 3 um
+input devices behind cascodes, rppd loads, separate filtered biases for the
+input gates and for the tails, a replica detector on the pass-device node
+that forces ZC low during the body diode, and the small hysteresis current
+kept. Its rising trip has a sigma of 0.28 mV over the eight samples and its
+delay at 0.5 mV/ns lies between 6.7 and 8.7 ns over the corners and the
+samples (zcdn bench), longer than the 3 ns budget but steady, which the
+period-tracking gc_dly absorbs.
+
 3 Bias, divider and VOUT comparator
 ===================================
 
@@ -203,7 +279,23 @@ bias current, which falls at ss_cold. The next step is a trip current that
 does not move with the beta multiplier, or a shorter comparator and driver
 chain.
 
-4.7 Turn-off and opening under mismatch (attempt 1)
+4.7 Rectifier turn-off at the slow corners (rectifier_off, attempt 3)
+---------------------------------------------------------------------
+
+With the n-well of the gc_zcdp input device moved to VCTL (design attempt
+2.8) and the period-tracking gc_dly, the turn-off at ss_cold and 3.0 V came
+back inside its window (+1.8 to +2.7 ns), but at ss_cold and 2.0 V one
+release of 188 over the corners still read +3.58 ns, and the others there sat
+at +2.3 to +3.0 ns (signoff run on the work tree). The replica was narrowed
+from 1.3 um to 1.2 um, which raises the trip from 183 to 201 mA (zcdp bench,
+tt): the late side at ss_cold and 2.0 V drops to +3.16 ns, in the first
+release after the sequencer goes active only, while ff_cold at 3.0 V reaches
+-7.26 ns against -8 ns (signoff sim on the work tree). The corner spread of
+the comparator and driver chain now fills the window, so a fixed trip
+cannot centre both ends; the adaptive trip of design attempt 2.8 is the next
+step.
+
+4.8 Turn-off and opening under mismatch (attempt 1)
 ---------------------------------------------------
 
 In the eight fixed-seed mismatch samples at tt and 3.0 V (signoff run on
@@ -214,7 +306,7 @@ timing rests on offsets of a few mV in gc_zcdn and gc_dly, so input-pair
 mismatch moves both by many ns. The next step is a mismatch analysis of both
 comparators and larger or better-matched input devices.
 
-4.8 No release headroom at ss_cold
+4.9 No release headroom at ss_cold
 ----------------------------------
 
 At ss_cold, 12 mA and k 0.1, every release comes at the 3-cycle limit of the
@@ -228,3 +320,65 @@ opening at ss_cold lies 7.7 to 8.1 ns after the peak, past the largest
 current, and the rectifier R_on is 16% higher there. The next step is to
 find where the charge per release is lost before the release rate or the
 switch timing is changed.
+
+4.10 Whole-circuit runs past the CI time-out
+--------------------------------------------
+
+CI on ea022c3 failed: on the CI machine the regulate run at tt and 3.0 V had
+not finished after its 10-minute time-out, and the rows it feeds had no
+value. Here the same 30 us deck takes 3.5 minutes of one core alone and
+about 5 minutes with eight runs side by side, so the CI machine runs it at
+less than half that speed. ngspice sets trtol to 1 whenever XSPICE devices
+are present, and `set xtrtol=7` cut a 15 us deck from 105 s to 74 s with the
+same figures at tt, but with it 4 of 11 decks at other corners stopped with
+'timestep too small' (trouble at the coil node r2a, steps near 1e-21 s), so
+trtol stays at 1. A 1 ns step limit gave a similar share of stops. The
+regulate deck was cut to 15 us, and that showed the next fault (4.11).
+
+4.11 Start transient of the regulate bench
+------------------------------------------
+
+With 15 us of run the regulate figures fell apart (ripple 115 mV at ss_cold
+and 2.0 V, efficiency 29%). The transmitter and the 1 us ramp of VDD12 started
+together, so the loop filled while the rectifier was still passive: the body
+diodes pumped VOUT 60 to 130 mV above vset in the first 2 us, and at 12 mA the
+1 uF then took 8 to 10 us to come down to the lower threshold. Presetting
+VOUT lower or higher moved the overshoot but did not remove it. The
+transmitter now starts at 3 us, once the rail and READY are up, with VOUT
+preset higher by the charge the load takes before then, and the deck runs
+20 us (150 s at tt). The sequencer goes active at 3.8 to 4.5 us. At 2.0 V the
+runs then hold two whole regulation cycles, at 3.0 V one or none, and where
+there are fewer than two the figures come from the last 10 us, with the
+energy held in C2 and in the 1 uF corrected at the window ends.
+
+5 Real-number model
+===================
+
+5.1 Block figures read from the wrong edge
+------------------------------------------
+
+The first model read the zero-crossing trips as +/-60 mV, because edges during
+the VDD12 ramp were counted, and it read the period-tracking release delay as
+30.8 ns on the first cycle after the bias came up, where gc_dly still holds a
+part period. The switch then opened 4.4 ns late in the model and its
+efficiency fell to 74.9% against 77.6% on transistors (agreement command, tt).
+Every block figure is now taken from the first edge after a known stimulus
+time, and the release delay from the third cycle (25.8 ns), which brings the
+gap to 0.06 points.
+
+5.2 Efficiency integrated at the step ends
+------------------------------------------
+
+With the C2 voltage taken at the end of each 50 ps step, the coil energy came
+out about 5 mW high and the efficiency at 70.3%. The coil power is now
+integrated at mid-step, which is exact for the trapezoidal rule, and the
+energy balance closes.
+
+5.3 Second rectifier turn-on in the model
+-----------------------------------------
+
+At 2.0 V and k 0.15 the model turned the rectifier on a second time with
+reverse current, after a 35 ns body-diode tail: the fall of PON after the
+slow trip was used for every edge, so ZC re-armed the gc_drvp latch. The PON
+delay for the swing of VX to the low-side diode (0.88 ns) is now measured and
+used there, and the model prints one gp pulse per release.

@@ -92,22 +92,26 @@ keeps them against the plan. The two plots below come from the same run
 
 ## 3 Use
 
-The project needs ngspice 45 with d_cosim, Verilator, the IHP SG13G2 PDK under
-`PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the project's
-sign-off tool. `signoff` runs every bench at the corners of the specification
-and holds each figure to its limit; the last line of its report is the
-verdict, and only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that
-every failing item is listed in `signoff/pending`).
+The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys
+with read_slang, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`,
+Python 3 with NumPy, pytest and the klayout module, the IHP SG13G2 PDK under
+`PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff` runs every
+bench at the corners of the specification and holds each figure to its
+limit; for a drawn cell it also runs DRC, LVS and extraction. The last line of
+its report is the verdict, and only `SIGNOFF PASS` is signed off
+(`SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`).
 
-The two commands are:
+The commands are:
 
 ```
-make demo    # regulation at 3.0 V, 12 mA, k 0.1, typical corner, with its figures
-make test    # measurement tests, then signoff run on signoff/grabcurrent.toml
+make demo         # regulation at 3.0 V, 12 mA, k 0.1, typical corner, with its figures
+make test         # every pytest test, then signoff run on each configuration in signoff/
+make layout       # the drawn cells, built by their scripts into build/layout/
+make mismatch-2v  # eight whole-circuit mismatch samples at 2.0 V, longer than CI allows
 ```
 
-`.ci/run` installs the Python packages, builds the sequencer library from its
-source, runs `make test` and prints `signoff/pending`.
+`.ci/run` installs the Python packages, builds the sequencer library and the
+layouts from their sources, runs `make test` and prints `signoff/pending`.
 
 ## 4 Pins
 
@@ -149,7 +153,54 @@ diodes, carries VOUT up to its threshold during start-up. At each zc rise in
 the active state, arm takes the sampled low, but only after two hold cycles
 since the last release.
 
-## 6 Files
+## 6 Real-number model
+
+The model in model/ integrates the coupled L1C1 and L2C2 loops with a fixed
+50 ps trapezoidal step, treats the power devices as switched resistances with
+their body diodes, every comparator as a threshold with its delay, and runs
+rtl/gc_seq.sv unchanged under Verilator. Its parameters come from short
+ngspice runs of the transistor blocks at the corner under test, so it follows
+the circuits as they change. The command bench `model` runs the grid of both
+ranges, 1, 6 and 12 mA and k of 0.07, 0.10 and 0.15 for 400 us each, and the
+two start-ups from 0 V at 1 mA. The command bench `agreement` runs the
+regulate testbench on transistors and the model at the same point (3.0 V,
+12 mA, k 0.1, tt) and prints the efficiency gap. model/README.md lists the
+equations and the extracted parameters.
+
+## 7 Sequencer logic and flow
+
+gc_seq is checked in three ways, each a command bench.
+
+| Bench | What it runs | Figures |
+|-------|--------------|---------|
+| logic | seq/logic_tb.sv in Icarus on the RTL and on its Yosys netlist of kit cells: rules of the guarded start, the two hold cycles and the release on low, checked at every zc rise | checks, failures |
+| reset | seq/reset_tb.sv in Icarus on the RTL and the netlist: every output known after ready falls, and the netlist's outputs equal to the RTL's | unknown_outputs, outputs_checked |
+| flow | the stock OpenROAD flow of ihp-sg13g2 (seq/flow/config.mk), then OpenSTA with the slow and the fast Liberty, one at a time, with a 5% derate | violations, setup and hold slack at each corner |
+
+The constraints take zc as the clock at 6.78 MHz, low settled 10 ns before
+the zc rise, and arm, active and pen valid 20 ns after it.
+
+## 8 Drawn cells
+
+gc_dly, gc_zcdn, gc_drvn and gc_drvp are drawn by scripts in layout/ from the
+kit's PCells and standard cells, and layout/README.md describes each
+floorplan. All four pass the kit's DRC deck and match their schematics in LVS.
+gc_dly has its own configuration of kind analog (signoff/gc_dly.toml), which
+runs DRC, LVS and one row on its extracted netlist, and the whole-circuit
+benches simulate that extracted netlist. The other three are not yet in a
+configuration, for the reasons given in signoff/pending, and gc_zcdp is not
+drawn yet.
+
+| Cell    | Size (um)     | State |
+|---------|---------------|-------|
+| gc_dly  | 48.3 x 18.0   | in signoff/gc_dly.toml: ZC rise to FIRE rise 25.8 to 27.1 ns over the corners (limit 23 to 29 ns), extracted |
+| gc_zcdn | 83.6 x 38.1   | DRC and LVS clean; its extracted netlist stops whole-circuit runs |
+| gc_drvn | 87.8 x 192.3  | DRC and LVS clean; not yet simulated in the whole circuit |
+| gc_drvp | 93.8 x 191.5  | DRC and LVS clean; its extracted netlist stops the drvp bench |
+
+![gc_dly](doc/layout_gc_dly.png)
+
+## 9 Files
 
 The sources are laid out as follows.
 
@@ -159,6 +210,9 @@ The sources are laid out as follows.
 | rtl/gc_seq.sv     | the sequencer, built into a d_cosim library by the Makefile |
 | benches/          | ngspice decks of the specification rows and block benches   |
 | measure/          | Python measurements run after the whole-circuit benches     |
-| tests/            | pytest tests of the measurements                            |
-| signoff/          | sign-off configuration, locked limits, pending list         |
-| doc/              | design review table and record of failed attempts           |
+| model/            | real-number SystemVerilog model and its command benches     |
+| seq/              | logic bench, reset test and flow script of gc_seq           |
+| layout/           | layout scripts of the drawn cells                           |
+| tests/            | pytest tests, and the planted faults in tests/faults/       |
+| signoff/          | sign-off configurations, locked limits, pending list        |
+| doc/              | design review, failed attempts, plots and their generators  |
