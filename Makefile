@@ -2,6 +2,10 @@
 # Makefile -- build, demo and test of the regulating rectifier
 # ----------------------------------------------------------------------------
 
+# ngspice prints a progress line at every time point unless FARM_NGSPICE is
+# set, which more than doubles the time of a whole-circuit run in batch.
+export FARM_NGSPICE := 1
+
 CONFIG  := signoff/grabcurrent.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM   := build/cosim/gc_seq.so

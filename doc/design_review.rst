@@ -87,8 +87,8 @@ has not yet shown the fix.
      - Finding 1, the PMOS turned on from the switch turn-off, the budget
        redone at 1.3 M/s.
      - regulate prints efficiency with its losses split.
-     - Met. 77.5% at tt and 3.0 V, 70.7% at ss_cold (signoff run on
-       97a714f). The losses are split in section 3.
+     - Met. 77.2% at tt and 3.0 V, 73.9% at its worst corner (ss_hot)
+       (signoff run on b222472). The losses are split in section 3.
    * - 6
      - Body-diode intervals overstress the gates: 3.8 V gate to drain.
      - moderate
@@ -98,8 +98,8 @@ has not yet shown the fix.
        device.
      - Open. The largest gate-to-drain voltage is 3.77 V on the switch and
        3.58 V on the rectifier (regulate, tt, 3.0 V, signoff run on
-       97a714f), because each body-diode interval lasts 3.1 to 3.7 ns
-       against 2 ns.
+       b222472), because the body-diode intervals last 3.7 ns at turn-on
+       and 3.1 ns at the close, against 2 ns.
    * - 7
      - control_current misses the comparator input currents drawn from VX and
        VOUT.
@@ -144,8 +144,8 @@ has not yet shown the fix.
 =======================
 
 The losses of the regulate bench at 3.0 V, 12 mA, k 0.1 and tt are listed
-below, averaged over three whole regulation cycles (8.4 to 25.8 us) of the
-signoff run on 97a714f. The coil delivers 46.6 mW and the load takes 36.3 mW.
+below, over the whole regulation cycle from 13.2 to 19.1 us of the signoff
+run on b222472. The coil delivers 46.4 mW and the load takes 36.1 mW.
 
 .. list-table::
    :header-rows: 1
@@ -157,28 +157,29 @@ signoff run on 97a714f. The coil delivers 46.6 mW and the load takes 36.3 mW.
      - 3.06
      - 3.5
    * - switch and rectifier gate drive (VDRV)
-     - 4.48
+     - 4.46
      - 5.2
    * - rectifier conduction
      - 0.55
      - 0.2
    * - body diodes
-     - 2.03
+     - 2.09
      - 1.2
    * - control (VDD12, VCTL, VXS)
-     - 0.27
+     - 0.28
      - 0.3
    * - rest (switching, residual)
      - 0.13
      - 0
    * - total
-     - 10.52
+     - 10.57
      - 10.4
 
-This gives 77.5% against the 70% row. The body-diode intervals of 3.1 to
-3.7 ns, against a budget of 2 ns each, are the largest overrun. Note that
-the figures move by about 0.6 points with the solver's step limit (76.8%
-with a 2 ns limit, 77.5% with 0.5 ns).
+This gives 77.2% against the 70% row. The body-diode intervals, 3.7 ns at
+turn-on and 3.1 ns at the close against a budget of 2 ns each, are the
+largest overrun. Note that the figures move by about 0.6 points with the
+solver's step limit (76.8% with a 2 ns limit, 77.5% with 0.5 ns, on
+97a714f).
 
 4 Second review of the plan
 ===========================

@@ -382,3 +382,38 @@ reverse current, after a 35 ns body-diode tail: the fall of PON after the
 slow trip was used for every edge, so ZC re-armed the gc_drvp latch. The PON
 delay for the swing of VX to the low-side diode (0.88 ns) is now measured and
 used there, and the model prints one gp pulse per release.
+
+6 Layout
+========
+
+6.1 First floorplan of gc_dly
+-----------------------------
+
+The first floorplan of gc_dly put the ramp reset switch at the far end of
+the cell and the fire ramp capacitor away from the comparator, so RAMP
+picked up 14 fF and CMPN 7 fF of wiring and the extracted delay read
+33.8 ns against 26 ns on the schematic. The ramp and comparator devices now
+sit together under the 4.25 um capacitor and the router takes the sensitive
+nets first: 26.3 ns extracted at tt (dly bench).
+
+6.2 Extracted gc_zcdn in the whole circuit
+------------------------------------------
+
+The drawn gc_zcdn is DRC-clean and matches in LVS, and its own bench on the
+extracted cell keeps the trips (0.40 mV and -1.75 mV) with 1.6 ns more
+delay. With its extracted netlist in the whole circuit, 8 of the regulate
+and start-up decks stopped with 'timestep too small' (steps near 1e-21 s),
+the agreement run stopped with them, and the model's block deck reported a
+singular matrix at an extracted node of the cell, a net without a DC path.
+The whole circuit keeps the schematic of gc_zcdn with its estimated wire
+loads until that node and the solver stops are understood.
+
+6.3 Extracted gc_drvp in its bench
+----------------------------------
+
+The drawn gc_drvp is DRC-clean and matches in LVS, but its bench stops with
+'timestep too small' at the node of the VX source, at 690 ns in the 3.0 V run
+and at 985 ns in the 2.0 V run, so its dead time at 3.0 V was not measured.
+The kit's Magic rules also count gate area as wiring capacitance (1.38 fF to
+substrate on a 20 um hv finger), which adds gate capacitance a second time to
+every extracted netlist. gc_drvp stays out of the configurations for now.

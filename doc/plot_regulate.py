@@ -44,9 +44,9 @@ def regulation(signals, label):
 def release(signals, label):
     time = signals["time"]
     opens = wave.crossings(time, signals["gn"], regulate.SWITCH_VTH, "fall")
-    opens = opens[opens > 20e-6]
+    opens = opens[opens > 12e-6]
     if not len(opens):
-        raise SystemExit("no release after 20 us")
+        raise SystemExit("no release after 12 us")
     centre = opens[0]
     window = (time > centre - 60e-9) & (time < centre + 80e-9)
     t = (time[window] - centre) * 1e9

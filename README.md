@@ -38,53 +38,59 @@ passive half-wave rectifier.
 ## 2 Results
 
 The table below is spec/table.md of `signoff run signoff/grabcurrent.toml`
-on commit 97a714f (2026-12-21), with every analog block on transistors as
-schematics with estimated wire loads, at the four corners tt, ss_hot (1.14 V,
-85 C), ss_cold (1.14 V, 0 C) and ff_cold (1.26 V, 0 C) and eight fixed-seed
-mismatch samples at tt. No block is drawn yet, so no figure comes from an
-extracted layout. Rows not measured have no bench yet; those and every missed
-row are listed with their reasons in `signoff/pending`.
+on the work tree of commit b222472 (2026-12-21), with every analog block on
+transistors at the four corners tt, ss_hot (1.14 V, 85 C), ss_cold (1.14 V,
+0 C) and ff_cold (1.26 V, 0 C) and eight fixed-seed mismatch samples at tt.
+gc_dly is simulated from its extracted layout and the other blocks as
+schematics with estimated wire loads, although signoff labels every row of
+this configuration "on the schematic". Every missed row is listed with its
+reason in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| mean VOUT against the selected range, transistors | at most 3 | 0.27323 | % | ff_cold iload=0.012 k=0.1 vset=2.0 | 0.012491 | 0.27323 | met on the schematic |
-| VOUT peak to peak, transistors | at most 60 | 38.59 | mV | ss_hot iload=0.012 k=0.1 vset=3.0 | 9.1288 | 38.59 | met on the schematic |
-| load power over power delivered by the receive coil, transistors | at least 70 | 77.452 | % | tt iload=0.012 k=0.1 vset=3.0 | 77.452 | 77.452 | met on the schematic |
-| load power over power delivered by the receive coil, transistors | at least 62 | 70.676 | % | ss_cold iload=0.012 k=0.1 vset=3.0 | 70.676 | 80.558 | met on the schematic |
-| rectifier turn-off after its current zero, every release, transistors | at least -8, at most 3 | 3.5669 | ns | ss_cold iload=0.012 k=0.1 vset=3.0 | -5.8026 | 3.5669 | missed on the schematic |
-| switch opening after the loop current peak, every release, transistors | at least -15, at most 15 | 8.9913 | ns | ss_cold iload=0.012 k=0.1 vset=2.0 | -6.4622 | 8.9913 | met on the schematic |
-| as rectifier_off, fixed-seed mismatch samples | at least -8, at most 3 | -31.378 | ns | tt iload=0.012 k=0.1 vset=3.0 sample 2 | -31.378 | 5.414 | missed on the schematic |
-| as switch_open, fixed-seed mismatch samples | at least -15, at most 15 | -19.235 | ns | tt iload=0.012 k=0.1 vset=3.0 sample 2 | -19.235 | 12.955 | missed on the schematic |
-| VDD12 plus VOUT supply current, gate drive excluded, transistors | at most 120 | 81.779 | uA | tt iload=0.012 k=0.1 vset=3.0 | 81.779 | 81.779 | met on the schematic |
-| stretch goal, transistors | at least 78 | 77.452 | % | tt iload=0.012 k=0.1 vset=3.0 | 77.452 | 77.452 | missed on the schematic (stretch) |
-| from 0 V, passive start, then regulation at 3.0 V, transistors | at most 3 | 0.14064 | % | tt iload=0.006 k=0.1 vset=3.0 | 0.14064 | 0.14064 | met on the schematic |
-| from 0 V, passive start, then regulation at 3.0 V, transistors | at most 3 | 0.21053 | % | ff_cold iload=0.006 k=0.1 vset=3.0 | 0.045472 | 0.21053 | met on the schematic |
+| mean VOUT against the selected range, transistors | at most 3 | 0.23734 | % | ff_cold iload=0.012 k=0.1 vset=2.0 | 0.0073403 | 0.23734 | met on the schematic |
+| VOUT peak to peak, transistors | at most 60 | 41.283 | mV | ss_cold iload=0.012 k=0.1 vset=3.0 | 22.146 | 41.283 | met on the schematic |
+| load power over power delivered by the receive coil, transistors | at least 70 | 77.24 | % | tt iload=0.012 k=0.1 vset=3.0 | 77.24 | 77.24 | met on the schematic |
+| load power over power delivered by the receive coil, transistors | at least 62 | 73.877 | % | ss_hot iload=0.012 k=0.1 vset=3.0 | 73.877 | 79.103 | met on the schematic |
+| rectifier turn-off after its current zero, every release, transistors | at least -8, at most 3 | 3.1822 | ns | ss_cold iload=0.012 k=0.1 vset=2.0 | -7.2076 | 3.1822 | missed on the schematic |
+| switch opening after the loop current peak, every release, transistors | at least -15, at most 15 | 4.7274 | ns | ss_cold iload=0.012 k=0.1 vset=2.0 | -3.0148 | 4.7274 | met on the schematic |
+| as rectifier_off, fixed-seed mismatch samples | at least -8, at most 3 | -17.401 | ns | tt iload=0.012 k=0.1 vset=3.0 sample 7 | -17.401 | 3.6135 | missed on the schematic |
+| as switch_open, fixed-seed mismatch samples | at least -15, at most 15 | 3.6027 | ns | tt iload=0.012 k=0.1 vset=3.0 sample 6 | -2.7173 | 3.6027 | met on the schematic |
+| VDD12 plus VOUT supply current, gate drive excluded, transistors | at most 120 | 84.507 | uA | tt iload=0.012 k=0.1 vset=3.0 | 84.507 | 84.507 | met on the schematic |
+| stretch goal, transistors | at least 78 | 77.24 | % | tt iload=0.012 k=0.1 vset=3.0 | 77.24 | 77.24 | missed on the schematic (stretch) |
+| from 0 V, passive start, then regulation at 3.0 V, transistors | at most 3 | 0.1389 | % | tt iload=0.006 k=0.1 vset=3.0 | 0.1389 | 0.1389 | met on the schematic |
+| from 0 V, passive start, then regulation at 3.0 V, transistors | at most 3 | 0.24591 | % | ff_cold iload=0.006 k=0.1 vset=3.0 | 0.057381 | 0.24591 | met on the schematic |
 | beta multiplier within 5% of its final current after VDD12 rises, transistors | at most 2 | 0 | us | tt | 0 | 0 | met on the schematic |
-| worst mean VOUT error, both ranges, 1 to 12 mA, k 0.07 to 0.15, model | at most 3 |  | % |  |  |  | not measured |
-| worst VOUT peak to peak over the same grid, model | at most 150 |  | mV |  |  |  | not measured |
-| from 0 V at 1 mA and k 0.15 to within 3% of 3.0 V, model | at most 300 |  | us |  |  |  | not measured |
-| highest VOUT in the same start-up, model | at most 3.15 |  | V |  |  |  | not measured |
-| stretch goal, the same start-up at k 0.07, model | at most 150 |  | us |  |  |  | not measured (stretch) |
-| model efficiency against transistors at 3.0 V, 12 mA, k 0.1 | at most 3 |  | points |  |  |  | not measured |
-| self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
-| checks made by the same bench | at least 1 |  |  |  |  |  | not measured |
-| outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
-| outputs checked by the reset test | at least 1 |  |  |  |  |  | not measured |
-| routing DRC and antenna violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack, slow Liberty, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack, slow Liberty, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst setup slack, fast Liberty, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack, fast Liberty, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst mean VOUT error, both ranges, 1 to 12 mA, k 0.07 to 0.15, model | at most 3 | 11.177 | % | ss_cold | 0.2702 | 11.177 | missed on the schematic |
+| worst VOUT peak to peak over the same grid, model | at most 150 | 41.934 | mV | ss_hot | 31.369 | 41.934 | met on the schematic |
+| from 0 V at 1 mA and k 0.15 to within 3% of 3.0 V, model | at most 300 | 35.016 | us | ss_cold | 34.286 | 35.016 | met on the schematic |
+| highest VOUT in the same start-up, model | at most 3.15 | 3.0235 | V | tt | 3.0204 | 3.0235 | met on the schematic |
+| stretch goal, the same start-up at k 0.07, model | at most 150 | 24.238 | us | ss_cold | 23.505 | 24.238 | met on the schematic (stretch) |
+| model efficiency against transistors at 3.0 V, 12 mA, k 0.1 | at most 3 | 0.045035 | points | tt | 0.045035 | 0.045035 | met on the schematic |
+| self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| checks made by the same bench | at least 1 | 3476 |  | tt | 3476 | 3476 | met |
+| outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs checked by the reset test | at least 1 | 3 |  | tt | 3 | 3 | met |
+| routing DRC and antenna violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack, slow Liberty, 5% derate | at least 0 | 9.6436 | ns | tt | 9.6436 | 9.6436 | met |
+| worst hold slack, slow Liberty, 5% derate | at least 0 | 0.4237 | ns | tt | 0.4237 | 0.4237 | met |
+| worst setup slack, fast Liberty, 5% derate | at least 0 | 9.8603 | ns | tt | 9.8603 | 9.8603 | met |
+| worst hold slack, fast Liberty, 5% derate | at least 0 | 0.177 | ns | tt | 0.177 | 0.177 | met |
+| turn-off chain on a 20 mA/ns ramp after its current zero, transistors | at least -8, at most 3 | 1.651 | ns | ss_cold vset=2.0 | -5.185 | 1.651 | met on the schematic |
+| as rectifier_off_chain, fixed-seed mismatch samples | at least -8, at most 3 | -9.582 | ns | tt vset=3.0 sample 6 | -9.582 | 0.181 | missed on the schematic |
 
-The whole circuit regulates at every corner: the rectifier turn-off is late
-by up to 0.57 ns at ss_cold, and two of the eight mismatch samples miss the
-timing rows. At ss_cold the releases run at their 3-cycle limit and VOUT
-rests at its lower threshold, so the vout_error and ripple figures there come
-from the last 10 us of the run rather than from whole regulation cycles. The regulate bench prints the per-release figures (peak current,
-slope at the zero, spacing, gp pulses, body-diode intervals, reverse charge,
-gate-to-drain voltages) and the split of the losses; doc/design_review.rst
-keeps them against the plan. The two plots below come from the same run
-(regulate, tt, 3.0 V) and were written by doc/plot_regulate.py.
+The whole circuit regulates at every corner in both ranges. The rectifier
+turns off 0.18 ns late in one release at ss_cold and 2.0 V, the first after
+the sequencer goes active, and the mismatch samples miss the turn-off window
+by up to 9 ns, because the offset of gc_zcdp is about 9 mV against its
+25 mV trip. The switch opening now holds in every mismatch sample. The model
+misses its VOUT row at the slow corners at 12 mA and k 0.15, where every
+release comes at the 3-cycle limit. The regulate bench prints the
+per-release figures (peak current, slope at the zero, spacing, gp pulses,
+body-diode intervals, reverse charge, gate-to-drain voltages) and the split
+of the losses; doc/design_review.rst keeps them against the plan. The two
+plots below come from the same run (regulate, tt, 3.0 V) and were written by
+doc/plot_regulate.py.
 
 ![Regulation at 3.0 V](doc/regulation.png)
 
