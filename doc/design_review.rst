@@ -212,6 +212,9 @@ reported the case below. It was checked with the shortest runs that show it.
      - turnoff bench: rows rectifier_off_chain and
        rectifier_off_chain_mismatch; zcdp bench with IB from gc_bias.
      - Open. The case holds: the trip sigma is about 65 mA (9 mV) in the
-       zcdp bench, the chain rows read -9.6 to +0.9 ns under mismatch, and
-       rectifier_off_mismatch misses at 3.0 V too. Both mismatch rows stay
+       zcdp bench, the chain rows read -9.6 to +0.9 ns under mismatch
+       (signoff run on b222472), and make mismatch-2v on df2bb6f turned the
+       rectifier off between -16.0 and +4.4 ns at 2.0 V (63 of 175 releases
+       outside), against -17.4 to +3.6 ns at 3.0 V. The switch opening held
+       in every sample at 2.0 V (-1.3 to +2.6 ns). The mismatch rows stay
        pending until the adaptive trip of design attempt 2.8 is built.

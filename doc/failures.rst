@@ -120,7 +120,7 @@ gate (17 ns delay), and a version fed from IB still took 9.2 ns because the
 gate node settled for 20 ns after the kick. Neither version was kept.
 
 2.8 Rectifier comparator with a resistor-set trip (attempt 4)
-------------------------------------------------------------
+-------------------------------------------------------------
 
 A rebuilt gc_zcdp without positive feedback (hv PMOS pair of 20 um2 a side
 behind hv cascodes, rppd loads, an lv gain stage and a five-transistor output
@@ -333,9 +333,21 @@ are present, and `set xtrtol=7` cut a 15 us deck from 105 s to 74 s with the
 same figures at tt, but with it 4 of 11 decks at other corners stopped with
 'timestep too small' (trouble at the coil node r2a, steps near 1e-21 s), so
 trtol stays at 1. A 1 ns step limit gave a similar share of stops. The
-regulate deck was cut to 15 us, and that showed the next fault (4.11).
+regulate deck was cut to 15 us, and that showed the next fault (4.12).
 
-4.11 Start transient of the regulate bench
+4.11 ngspice progress output in batch runs
+------------------------------------------
+
+A first run of .ci/run in a clean clone, with an empty environment, took
+more than 22 minutes of one core for each start-up deck, against about 12 in
+the work tree. Without FARM_NGSPICE in the environment, ngspice prints a
+progress line at every time point, and a 16 us start-up deck took more than
+three times as long (109 s with the variable set). The Makefile and .ci/run
+now set FARM_NGSPICE=1, and the configuration doubles every time-out
+(patience = 2), since the CI machine ran the earlier decks at less than half
+the speed seen here. This is likely the cause of the time-out in 4.10 as well.
+
+4.12 Start transient of the regulate bench
 ------------------------------------------
 
 With 15 us of run the regulate figures fell apart (ripple 115 mV at ss_cold

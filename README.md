@@ -38,9 +38,11 @@ passive half-wave rectifier.
 ## 2 Results
 
 The table below is spec/table.md of `signoff run signoff/grabcurrent.toml`
-on the work tree of commit b222472 (2026-12-21), with every analog block on
-transistors at the four corners tt, ss_hot (1.14 V, 85 C), ss_cold (1.14 V,
-0 C) and ff_cold (1.26 V, 0 C) and eight fixed-seed mismatch samples at tt.
+on the work tree of commit b222472 (2026-12-21); the CI run of `.ci/run` in a
+clean clone of df2bb6f gave the same table. Every analog block is on
+transistors, at the four corners tt, ss_hot (1.14 V, 85 C), ss_cold (1.14 V,
+0 C) and ff_cold (1.26 V, 0 C) and in eight fixed-seed mismatch samples at
+tt.
 gc_dly is simulated from its extracted layout and the other blocks as
 schematics with estimated wire loads, although signoff labels every row of
 this configuration "on the schematic". Every missed row is listed with its

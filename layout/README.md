@@ -87,7 +87,8 @@ netgen compares it with circuits/gc_dly.sp and the kit cells' netlists.
 
 The results below were taken from the extracted layout at the typical corner
 with the release delay testbench, next to the schematic with its estimated wire
-loads.
+loads (signoff extract and signoff sim with a scratch configuration, on the
+work tree of commit b222472).
 
 | Item | Layout | Schematic |
 |---|---|---|
@@ -223,7 +224,9 @@ replaces.
 
 ## 5 Results
 
-The checks of both cells gave the results in the table below.
+The checks of both cells gave the results in the table below (signoff
+extract and signoff sim with a scratch configuration, on the work tree of
+commit b222472).
 
 | Item | gc_drvn | gc_drvp |
 |---|---|---|
@@ -401,7 +404,8 @@ devices and their rail.
 
 The results below were taken at the typical corner with the zero-crossing
 testbench (zcdn), on the extracted layout and on the schematic with its
-estimated wire loads.
+estimated wire loads (signoff extract and signoff sim with a scratch
+configuration, on the work tree of commit b222472).
 
 | Item | Layout | Schematic |
 |---|---|---|
