@@ -341,8 +341,9 @@ regulate deck was cut to 15 us, and that showed the next fault (4.12).
 A first run of .ci/run in a clean clone, with an empty environment, took
 more than 22 minutes of one core for each start-up deck, against about 12 in
 the work tree. Without FARM_NGSPICE in the environment, ngspice prints a
-progress line at every time point, and a 16 us start-up deck took more than
-three times as long (109 s with the variable set). The Makefile and .ci/run
+progress line at every time point: a 16 us start-up deck took 109 s with the
+variable set, and without it had reached only 9.5 us after about three
+minutes, when it was stopped. The Makefile and .ci/run
 now set FARM_NGSPICE=1, and the configuration doubles every time-out
 (patience = 2), since the CI machine ran the earlier decks at less than half
 the speed seen here. This is likely the cause of the time-out in 4.10 as well.
