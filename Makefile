@@ -2,16 +2,12 @@
 # Makefile -- build, demo and test of the regulating rectifier
 # ----------------------------------------------------------------------------
 
-# ngspice prints a progress line at every time point unless FARM_NGSPICE is
-# set, which more than doubles the time of a whole-circuit run in batch.
-export FARM_NGSPICE := 1
-
 CONFIG  := signoff/grabcurrent.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM   := build/cosim/gc_seq.so
 LAYOUTS := build/layout/gc_dly.gds
 
-.PHONY: all cosim layout demo test mismatch-2v clean
+.PHONY: all cosim layout demo test mismatch-2v crossings clean
 
 all: cosim layout
 
@@ -32,8 +28,11 @@ build/layout/%.gds: layout/%.py
 	mkdir -p build/layout
 	python3 $< $@
 
-demo: $(COSIM)
-	signoff sim $(CONFIG) regulate --corner tt --at vset=3.0
+# One typical regulate run with its figures, no mismatch samples
+demo: $(COSIM) $(LAYOUTS)
+	signoff sim $(CONFIG) regulate --corner tt --at vset=3.0 --at iload=0.012 --at k=0.1 \
+	    --samples 0 --out build/demo
+	cat build/demo/spec/table.md
 
 # Every configuration is signed off, and a failure of one fails the target
 test: $(COSIM) $(LAYOUTS)
@@ -43,6 +42,14 @@ test: $(COSIM) $(LAYOUTS)
 # The whole-circuit mismatch samples at 2.0 V, longer than CI allows
 mismatch-2v: $(COSIM)
 	signoff sim $(CONFIG) regulate --corner tt --at vset=2.0 --samples 8 --out build/mismatch-2v
+
+# Each block's shortest bench at the crossings of the ranges, outside CI
+CROSSING_BENCHES := zcdn zcdp dly drvn drvp bias vcmp vdiv power turnoff
+CROSSING_CORNERS := ss_cold,ff_hot_low,ss_hot_bcs,ff_cold_wcs
+crossings: $(COSIM) $(LAYOUTS)
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+	    --samples 0 --out build/crossings
+	cat build/crossings/spec/table.md
 
 clean:
 	rm -rf build

@@ -23,10 +23,13 @@ vctl  vctl 0 3.0
 * Blocks under test, supply pins metered
 * ----------------------------------------------------------------------------
 
+vrefs refs 0 {vref}
+rrefa refs vrefa 10k
+rrefb refs vrefb 10k
 vmeta vdda pina 0
-xbiasa pina 0 readya znaa zpa dlya vca gc_bias
+xbiasa pina 0 vrefa readya znaa zpa dlya vca gc_bias
 vmetb vddb pinb 0
-xbiasb pinb 0 readyb znb zpb dlyb vcb gc_bias
+xbiasb pinb 0 vrefb readyb znb zpb dlyb vcb gc_bias
 
 * ----------------------------------------------------------------------------
 * Consumer diodes and ready loads

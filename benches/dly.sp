@@ -25,10 +25,6 @@ set num_threads=1
 save v(zc) v(fire) i(vdd) i(ib)
 tran 20p 560n 0 0.2n
 
-* sentinels stay if a measure fails
-let d2 = 0
-let d3 = 0
-let d4 = 0
 meas tran d2 trig v(zc) val=0.6 rise=2 targ v(fire) val=0.6 rise=1 td=150n
 meas tran d3 trig v(zc) val=0.6 rise=3 targ v(fire) val=0.6 rise=1 td=300n
 meas tran d4 trig v(zc) val=0.6 rise=4 targ v(fire) val=0.6 rise=1 td=450n
@@ -40,7 +36,6 @@ echo "delay_previous_ns = $&d_prev_ns"
 echo "delay_after_30ns_low_ns = $&d_short_ns"
 
 * FIRE must stay low while ZC is low
-let fire_low = 1.2
 meas tran fire_low max v(fire) from=86n to=157n
 let fl = fire_low
 echo "fire_max_zc_low_v = $&fl"

@@ -1,9 +1,17 @@
-* grabcurrent regulation from VOUT = vset, whole circuit on transistors
+* grabcurrent regulation through the guarded start, whole circuit on transistors
 
-* The transmitter starts once the control rail and the bias are up, so the
-* loop fills with the rectifier already in its guarded state. VOUT starts
-* above vset by the charge the load takes before that.
-.param tx_start = 3u
+* ----------------------------------------------------------------------------
+* Start below the lower threshold
+* ----------------------------------------------------------------------------
+* The transmitter starts with the control rail, before ready, as in a real
+* start-up: a guarded state with no loop current would open the switch on
+* every zc edge that the idle sense line gives. VOUT starts low enough that
+* the guarded state, which rectifies on every cycle, takes more than 20
+* turn-offs to reach the threshold, so the trim has settled before the
+* first release.
+.param tx_start = 1u
+.param guard_drop = {1.4*k*vset}
+.param vstart     = {max(1.55, vset - guard_drop + iload*tx_start/1u)}
 .include benches/loop.inc
 .include circuits/gc_top.sp
 
@@ -13,14 +21,21 @@ vsup   sup   0     pwl(0 0 1u {vdd})
 rsup   sup   vdd12 1
 csup   vdd12 0     100n
 
-.ic v(vout)={vset + iload*tx_start/1u}
+.ic v(vout)={vstart}
+* The divider settles in microseconds after a range change, so it is
+* preset to its own range, as after a real start-up.
+.ic v(xdut.vfb)={vset > 2.5 ? vstart/3 : vstart/2}
+.ic v(xdut.xvdiv.top)={vset > 2.5 ? 2*vstart/3 : 3*vstart/4}
+.ic v(xdut.xvdiv.bot)={vset > 2.5 ? 0 : vstart/4}
 .option method=gear reltol=1e-4
 
 .control
 set num_threads=1
 save v(vout) v(vx) v(term) v(vdd12) v(xdut.gn) v(xdut.gp) v(xdut.low) v(xdut.active)
++ v(xdut.zc) v(xdut.tail) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3)
++ v(xdut.trim4) v(xdut.trim5) v(xdut.xzcdp.xr)
 + i(vil) i(vmout) i(vmload) i(vm12) i(vmctl) i(vmxs) i(vmdrv)
-tran 1n 20u 0 0.5n
+tran 1n 26u 0 0.5n
 write regulate.raw
 .endc
 .end

@@ -1,10 +1,11 @@
 * grabcurrent regulation with a 5 mV glitch on VXS at each falling zero
 
 .param vset = 3.0  iload = 0.012  k = 0.1
-* The transmitter starts once the control rail and the bias are up, so the
-* loop fills with the rectifier already in its guarded state. VOUT starts
-* above vset by the charge the load takes before that.
-.param tx_start = 3u
+* Started as the regulate bench: VOUT below its lower threshold, so the
+* guarded state trains the trim before the first release.
+.param tx_start = 1u
+.param guard_drop = {1.4*k*vset}
+.param vstart     = {max(1.55, vset - guard_drop + iload*tx_start/1u)}
 .include benches/loop.inc
 .include circuits/gc_top.sp
 
@@ -17,14 +18,21 @@ vsup   sup   0     pwl(0 0 1u {vdd})
 rsup   sup   vdd12 1
 csup   vdd12 0     100n
 
-.ic v(vout)={vset + iload*tx_start/1u}
+.ic v(vout)={vstart}
+* The divider settles in microseconds after a range change, so it is
+* preset to its own range, as after a real start-up.
+.ic v(xdut.vfb)={vset > 2.5 ? vstart/3 : vstart/2}
+.ic v(xdut.xvdiv.top)={vset > 2.5 ? 2*vstart/3 : 3*vstart/4}
+.ic v(xdut.xvdiv.bot)={vset > 2.5 ? 0 : vstart/4}
 .option method=gear reltol=1e-4
 
 .control
 set num_threads=1
 save v(vout) v(vx) v(term) v(vdd12) v(xdut.gn) v(xdut.gp) v(xdut.low) v(xdut.active)
-+ i(vil) i(vmout) i(vmload) i(vm12) i(vmctl) i(vmxs) i(vmdrv) v(vxsg) v(vxsm) v(xdut.zc)
-tran 1n 20u 0 0.5n
++ v(xdut.zc) v(xdut.tail) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3)
++ v(xdut.trim4) v(xdut.trim5) v(xdut.xzcdp.xr)
++ i(vil) i(vmout) i(vmload) i(vm12) i(vmctl) i(vmxs) i(vmdrv) v(vxsg) v(vxsm)
+tran 1n 26u 0 0.5n
 write regulate.raw
 
 * Glitches applied, and ZC rises against rising zeros of the loop current,
@@ -36,8 +44,8 @@ let current_up = i(vil) gt 0
 let last = length(glitch) - 1
 let before = last - 1
 let after = time[1,$&last]
-let late = (after gt 6u) * (after lt 19.9u)
-let late_zc = (after gt 6u) * (after lt 19.92u)
+let late = (after gt 6u) * (after lt 23.9u)
+let late_zc = (after gt 6u) * (after lt 23.92u)
 let glitch_rises = late * ((glitch[1,$&last] - glitch[0,$&before]) gt 0.5)
 let zc_rises = late_zc * ((zc_high[1,$&last] - zc_high[0,$&before]) gt 0.5)
 let zero_rises = late * ((current_up[1,$&last] - current_up[0,$&before]) gt 0.5)

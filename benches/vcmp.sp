@@ -14,7 +14,7 @@ gc_vcmp trip points, hysteresis, delay and current
 vsrc  src 0 pwl(0 0 0.5u 0 1.5u {vdd})
 rsrc  src vdd 1
 cdec  vdd 0 100n
-xbias vdd 0 ready ibzn ibzp ibdly ibvc gc_bias
+xbias vdd 0 vrefp ready ibzn ibzp ibdly ibvc gc_bias
 vctl  vctl 0 3.0
 xlzn  ibzn  ibzn  vdd  vdd  sg13_lv_pmos w=5u  l=2u
 xldly ibdly ibdly vdd  vdd  sg13_lv_pmos w=5u  l=2u

@@ -20,7 +20,7 @@ vmctl ctls ctlm 0
 rctl  ctlm vctl 1
 vrng  rngs 0 {rng*vdd}
 rrng  rngs range 1k
-xbias vdd 0 ready ibzn ibzp ibdly ibvc gc_bias
+xbias vdd 0 vrefp ready ibzn ibzp ibdly ibvc gc_bias
 xlzn  ibzn  ibzn  vdd  vdd  sg13_lv_pmos w=5u  l=2u
 xldly ibdly ibdly vdd  vdd  sg13_lv_pmos w=5u  l=2u
 vzp   vzp 0 3.0

@@ -61,9 +61,6 @@ set num_threads=1
 save v(zcs) v(zca) v(zcb) v(zcc) v(zcd) v(xd) i(vdds) i(vxs)
 tran 20p 800n 0 0.1n
 
-* sentinels stay if a measure fails
-let t_up = 0
-let t_dn = 0
 meas tran t_up when v(zcs)=0.6 rise=1
 meas tran t_dn when v(zcs)=0.6 fall=1
 let up_mv = (-4m + 0.02e6*t_up)*1e3
@@ -75,12 +72,6 @@ echo "trip_down_mv = $&dn_mv"
 echo "hysteresis_mv = $&hys_mv"
 echo "offset_mv = $&off_mv"
 
-let ra = 0
-let fa = 0
-let rb = 0
-let fb = 0
-let rc = 0
-let fc = 0
 meas tran ra when v(zca)=0.6 rise=1
 meas tran fa when v(zca)=0.6 fall=1
 meas tran rb when v(zcb)=0.6 rise=1
@@ -111,10 +102,6 @@ echo "vxs_ua = $&vxs_ua"
 echo "vdd12_vxs_sum_ua = $&sum_ua"
 
 * release sequence
-let zc_high = 0
-let zc_diode = 1.2
-let tfd = 0
-let trd = 0
 meas tran zc_high min v(zcd) from=33n to=300n
 meas tran zc_diode max v(zcd) from=303n to=305n
 meas tran tfd when v(zcd)=0.6 fall=1

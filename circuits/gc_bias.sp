@@ -2,7 +2,7 @@
 * gc_bias.sp -- beta multiplier bias with start-up and ready
 * ----------------------------------------------------------------------------
 
-.subckt gc_bias VDD12 VSS READY IBZN IBZP IBDLY IBVC
+.subckt gc_bias VDD12 VSS VREF READY IBZN IBZP IBDLY IBVC
 
 * ----------------------------------------------------------------------------
 * Core

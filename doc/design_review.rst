@@ -5,17 +5,19 @@ grabcurrent rectifier: design review
 1 Scope
 =======
 
-The plan was reviewed before any circuit was drawn, by reviewers who had no
-part in it and who worked concrete cases by hand and with a behavioural
-integration of the coupled coils. They reported ten faults, each with the case
-that fails. The plan was corrected for every one of them and no limit was
-eased. This table keeps each finding, the fix, and the test or run of this
-project that covers it, with its state on the transistor circuit.
+The plan was read against the specification before any circuit was drawn,
+by readers with no part in it, and concrete cases were worked through it by
+hand and with a behavioural integration of the coupled coils. Ten faults were
+found, each with the case that fails. The plan was corrected for every one of
+them and no limit was eased. Later reviews of the first transistor landing
+and of the architecture change that followed it are kept in sections 5 and 6.
+Each table keeps the finding, the fix, and the test or run of this project
+that covers it, with its state on the transistor circuit.
 
 2 Findings
 ==========
 
-The findings are listed below. Severity is the reviewers'. A state of met
+The findings are listed below. Severity is as reported. A state of met
 names the run that showed it; open means the covering test is not built or
 has not yet shown the fix.
 
@@ -138,7 +140,8 @@ has not yet shown the fix.
        at four corners, extracted from its layout.
      - Met. The drawn gc_dly reads 25.8 to 27.1 ns over the corners
        (signoff run of its own configuration), and switch_open stays within
-       -3.4 to +4.7 ns at every corner and in every mismatch sample.
+       -3.0 to +4.7 ns at every corner and -2.7 to +3.6 ns in the mismatch
+       samples (signoff run on b222472).
 
 3 Efficiency and losses
 =======================
@@ -185,7 +188,8 @@ solver's step limit (76.8% with a 2 ns limit, 77.5% with 0.5 ns, on
 ===========================
 
 A second reading of the plan and the specification, without simulation,
-reported the case below. It was checked with the shortest runs that show it.
+reported the case below (S1). It was checked with the shortest runs that show
+it.
 
 .. list-table::
    :header-rows: 1
@@ -197,7 +201,7 @@ reported the case below. It was checked with the shortest runs that show it.
      - Fix
      - Test or run
      - State
-   * - 11
+   * - S1
      - The rectifier turn-off has no offset budget, and mismatch runs only
        at 3.0 V. An untrimmed offset of 6 mV across the rectifier moves the
        trip by 75 mA, about 3.2 ns, and the 2.0 V range, where the plan
@@ -218,3 +222,219 @@ reported the case below. It was checked with the shortest runs that show it.
        outside), against -17.4 to +3.6 ns at 3.0 V. The switch opening held
        in every sample at 2.0 V (-1.3 to +2.6 ns). The mismatch rows stay
        pending until the adaptive trip of design attempt 2.8 is built.
+
+5 Review of the first transistor landing
+========================================
+
+The first landing was read as a whole: the netlists, the benches, the
+pending list and the documents, with block runs, one whole-circuit run, model
+runs over k and the release policy, a DC offset sweep of every device of
+gc_zcdp and slow VDD12 ramps at ss_cold. The findings are listed below. The
+plan was changed for findings 11 to 13 and 15 (turn-off trim, guarded
+learning, relaxed spacing and the READY level).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 24 20 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - 11
+     - The offset of gc_zcdp comes from the small lv NMOS loads of its two
+       stages, not from its input pair, and gives the -17.4 ns of the
+       mismatch row.
+     - serious
+     - Turn-off trim, and loads sized for a trip sigma within the offset
+       budget.
+     - rectifier_off_mismatch; the zcdp bench prints the trip at codes 0,
+       16, 32, 48 and 63 in both ranges, at every corner and in eight
+       samples.
+     - Open. The first stage now has 1 um long inputs into rhigh loads.
+       The eight-sample figures are in section 7.
+   * - 12
+     - A fixed trip cannot hold the window across k: -11.2 to -8.2 ns at
+       ff_cold, 3.0 V, k 0.15 and +3.5 to +4.4 ns at ss_cold, 2.0 V, k 0.07.
+     - serious
+     - The trim loop, which corrects slope, corner delay and offset.
+     - Own rows rectifier_off_k015 (ff_cold, 3.0 V) and
+       rectifier_off_k007 (ss_cold, 2.0 V) with their vout_error and
+       ripple, and model_rectifier_off_k007 and model_rectifier_off_k015
+       over the model grid.
+     - Open. The rows are built. Figures are in section 7.
+   * - 13
+     - One release in three cycles starves VOUT at k 0.15 (model 11.2% low
+       at ss_cold, 3.0 V, 12 mA).
+     - serious
+     - Relaxed spacing: one release in two cycles after 8 releases in a row
+       at the limit with LOW set, back to three when LOW falls.
+     - model_vout_error at every corner; the logic bench checks both
+       spacings.
+     - Built in gc_seq. The logic bench around the model runs 25164 checks
+       with no failure. The model at tt reads 0.30%; the other corners were
+       not run on this design.
+   * - 14
+     - The switch gate-to-drain reaches 3.69 to 3.77 V at every opening,
+       above 3.3 V for 6 to 11 ns, and the replica of gc_zcdp with its gate
+       on VSS sees the whole of VX.
+     - moderate
+     - Replica gate on GP; the peak and the time above 3.3 V reported.
+     - regulate prints, for every release, the peak gate-to-drain voltage
+       and the time above 3.3 V of both power devices and of the replica.
+     - Replica gate on GP is built. The reported figures are in section 7.
+   * - 15
+     - READY rises at VDD12 = 0.85 V on a 30 us ramp at ss_cold, where
+       gc_drvn does not switch correctly.
+     - serious
+     - READY only above 1.08 V of VDD12 at every corner, for any ramp.
+     - bias bench with 1 us, 10 us, 100 us and 1 ms ramps printing VDD12 at
+       ready, and an own row at 1.08 V.
+     - Open. gc_bias has its VREF port. A comparator against VREF tripped
+       at 1.111 to 1.121 V in DC sweeps (failures 7.6); it is not
+       installed, and the ramps and the row are not built.
+   * - 16
+     - After RANGE falls from 3.0 to 2.0 V, vfb is 1.5 V on the lv inputs
+       of gc_vcmp for 83 us to 1 ms.
+     - moderate
+     - gc_vcmp inputs safe at 1.5 V.
+     - vcmp bench at vfb = 1.5 V.
+     - Open, not built.
+
+6 Review of the architecture change
+===================================
+
+The changed plan was read once more against the specification, with cases
+worked by hand and with a loop integration of the coupled tanks. No
+transistor simulation was run for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 24 20 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - 17
+     - A tail sampled about 3 ns after the gate release is never set, so
+       the code climbs to its top in the guarded start.
+     - serious
+     - TAIL is a latch set by any PON rise between the release plus a
+       blanking time and the next ZC fall.
+     - drvp bench (tail, bounce, early PON, hold and PEN cases) with own
+       rows drvp_tail_seen and drvp_tail_blanked; zcdp_tail bench with a
+       current ramp and 50 pF on VX at leads of 8, 3, 1, 0 and -2 ns.
+     - Open. The gc_drvp latch is built and its cases pass at tt (drvp
+       bench). On zcdp_tail at tt and 3.0 V TAIL is set at leads of 8.1 and
+       2.8 ns and clear at 1.2, -0.3 and -1.9 ns; at ss_cold and 2.0 V it
+       is never set, because gc_zcdp does not see the body diode while GP
+       is high (failures 7.4).
+   * - 18
+     - The first release after active is late, about -3.3 ns beyond the
+       window, because the guarded slope is half the release slope.
+     - serious
+     - Three steps added to the code when active is set; chain delay
+       shortened.
+     - regulate prints the turn-off of the first release after active; own
+       row model_first_off; the own regulate run at ss_cold, 2.0 V, k 0.07.
+     - Built in gc_seq (ACTIVE_STEPS = 3). Figures are in section 7.
+   * - 19
+     - A one-sided trim cannot reach a positive offset at k 0.15.
+     - serious
+     - A two-sided 6-bit code, about -250 to +750 mA in 16 mA steps.
+     - zcdp bench: trip at codes 0, 16, 32, 48 and 63 at every corner and
+       in eight samples.
+     - Built. The code spans -257 to +752 mA at tt and 3.0 V and is
+       monotonic at every corner in both ranges (zcdp bench on the
+       first cut of the trim). Eight-sample figures are in section 7.
+   * - 20
+     - The simulation budget no longer closes with a guarded prefix.
+     - serious
+     - Loop and divider preset with .ic, the shortest prefix that gives 20
+       guarded turn-offs, only measured nodes saved.
+     - CI time on a clean clone; budget_run_time stays pending until met.
+     - Open. A 24 us regulate run took 70 minutes of one core on this
+       machine, which runs the landed bench five times slower than the
+       developer machine.
+
+7 Runs of the turn-off trim
+===========================
+
+The runs below were made with signoff sim on the work tree of the commit that
+adds the turn-off trim, one bench at one corner at a time. They are first
+runs, not a sign-off; signoff/pending lists what is still open.
+
+The trip of gc_zcdp over the eight fixed-seed samples at tt (zcdp bench,
+--samples 8) is given below in mA of rectifier current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - 3.0 V, least
+     - 3.0 V, greatest
+     - 3.0 V, sigma
+     - 2.0 V, least
+     - 2.0 V, greatest
+     - 2.0 V, sigma
+   * - 0
+     - -403.5
+     - -235.2
+     - 56.8
+     - -423.5
+     - -267.6
+     - 49.6
+   * - 16
+     - -134.8
+     - 28.4
+     - 56.6
+     - -154.1
+     - -20.0
+     - 47.2
+   * - 32
+     - 120.0
+     - 298.8
+     - 60.0
+     - 95.0
+     - 240.8
+     - 48.7
+   * - 48
+     - 372.8
+     - 561.8
+     - 63.6
+     - 337.7
+     - 488.8
+     - 50.4
+   * - 63
+     - 605.6
+     - 803.3
+     - 67.8
+     - 556.3
+     - 713.2
+     - 53.2
+
+Three sigma is 170 to 204 mA at 3.0 V and 142 to 160 mA at 2.0 V, within the
+250 mA of the plan. The smallest step at a carry is 11.9 mA at 3.0 V and
+10.3 mA at 2.0 V, so the code is monotonic in every sample. The delay on the
+bench's ramp is 3.2 to 3.8 ns and the turn-on 1.04 to 1.09 ns.
+
+The model at tt (model bench) keeps every release of its grid within -2.37
+to +0.82 ns at k 0.07 and -4.22 to 0.00 ns at k 0.15, and the first release
+after active within -4.22 to -0.30 ns. The code at active is 23 to 31. The
+guarded start from 1.55 V gives 16 to 33 turn-offs in the 2.0 V range and 76
+to 134 in the 3.0 V range. With active held back 50 us at k 0.15 and 1 mA,
+VOUT peaks at 3.028 V. Its VOUT error is 0.30% at worst and its ripple
+39.0 mV. The other corners were not run on this design.
+
+The drvp bench at tt passes every done and tail case (tail set after the
+blanking time, clear after a PON bounce inside it, after an early PON, in
+hold cycles and with PEN low), with a blanking of 1.13 ns after GP is up.
+The planted fault drvp_tail_unblanked sets the tail latch on the bounce
+(drvp bench at tt on a patched copy), and zcdp_trim_reversed makes the model
+stop at its trim read, since the trip falls with the code (model bench at tt
+on a patched copy). signoff run has not yet run either fault.

@@ -335,18 +335,19 @@ same figures at tt, but with it 4 of 11 decks at other corners stopped with
 trtol stays at 1. A 1 ns step limit gave a similar share of stops. The
 regulate deck was cut to 15 us, and that showed the next fault (4.12).
 
-4.11 ngspice progress output in batch runs
-------------------------------------------
+4.11 Slow start-up runs in a clean clone
+----------------------------------------
 
 A first run of .ci/run in a clean clone, with an empty environment, took
 more than 22 minutes of one core for each start-up deck, against about 12 in
-the work tree. Without FARM_NGSPICE in the environment, ngspice prints a
-progress line at every time point: a 16 us start-up deck took 109 s with the
-variable set, and without it had reached only 9.5 us after about three
-minutes, when it was stopped. The Makefile and .ci/run
-now set FARM_NGSPICE=1, and the configuration doubles every time-out
-(patience = 2), since the CI machine ran the earlier decks at less than half
-the speed seen here. This is likely the cause of the time-out in 4.10 as well.
+the work tree. ngspice progress output was suspected, and FARM_NGSPICE=1 was
+set in the Makefile and .ci/run. A later check did not bear this out: runs of
+signoff sim with FARM_NGSPICE unset print no progress line into their logs
+(regulate and drvp runs at tt on the tree of the turn-off trim), so the
+setting was dropped.
+The slow runs are put down to the speed of the machine, since machines of
+the same kind differ by up to five times, and the configuration doubles
+every time-out (patience = 2).
 
 4.12 Start transient of the regulate bench
 ------------------------------------------
@@ -430,3 +431,79 @@ and at 985 ns in the 2.0 V run, so its dead time at 3.0 V was not measured.
 The kit's Magic rules also count gate area as wiring capacitance (1.38 fF to
 substrate on a 20 um hv finger), which adds gate capacitance a second time to
 every extracted netlist. gc_drvp stays out of the configurations for now.
+
+7 Turn-off trim
+===============
+
+7.1 Rectifier driver taper for a shorter chain
+----------------------------------------------
+
+The chain from the gc_zcdp trip to the PMOS gate was to come toward 5 ns.
+Doubling the last PMOS and the third NMOS of the four-stage taper gave a
+turn-off of 2.08 and 3.00 ns at 3.0 and 2.0 V (drvp bench, tt) but slowed the
+turn-on from 1.90 to 2.66 ns. Scaling the whole four-stage taper up twice
+gave 2.46 ns for 12% more gate charge. A six-stage taper at a fanout of
+about 3.5, with the last PMOS 3.5 times its NMOS, gave 1.89 ns with a 6 mm
+PMOS and 2.17 ns with 5 mm, the size kept because turn-on and gate charge
+grew with the larger one. A 6 um shifter PMOS with a 40 um cascode gave
+2.07 ns, but the cascode lost to the PMOS at 1.14 V and ss_cold (turn-on
+3.02 ns), so the shifter uses 4 um against a 48 um cascode.
+
+7.2 Done and tail nets named after the ports
+--------------------------------------------
+
+The first cut named its inner done and tail nets after the DONE and TAIL
+ports. SPICE names are not case-sensitive, so they were the same nets and
+DONE read 0. They are now released and tail_seen.
+
+7.3 Tail bench on the switch body diode
+---------------------------------------
+
+A tail bench that closed the switch 110 ns after the opening, after the ZC
+fall, stopped with 'timestep too small' at VX while VX sat on the switch
+body diode (tt at 3.0 and 2.0 V). The switch now closes 48 ns after the
+opening, before the ZC fall, and the bench steps at most 0.25 ns.
+
+7.4 Tail detection while the gate is high (attempts 1 and 2)
+------------------------------------------------------------
+
+With its gate on GP, the sense replica of gc_zcdp is off while the rectifier
+is off, and VX reached the comparator only through the replica's body diode.
+On the zcdp_tail bench the tail latch was set at leads of 8.1 and 2.8 ns at
+tt and 3.0 V, but never at ss_cold and 2.0 V. A body-diode detector was then
+added (xtd, one gc_rectp finger with its gate on GP, switched by EN onto a
+pull-down of the second-stage input B). At tt and 3.0 V it sets TAIL for leads
+of 2.0 ns and more and clears it for 1.2 ns and less; at ss_cold and 2.0 V
+TAIL still stays clear over leads of -1.8 to +7.7 ns (zcdp_tail runs
+build/zcdp3/t0_tt3 and t0_ssc2). A scratch step test had PON rising 8 to
+18 ns after VX stepped 0.5 V above VCTL, against the 5 to 9 ns that the
+window allows. Next: a bypass around the sense stack that conducts only
+while GP is high, with its gate 1.2 to 1.5 V below VCTL.
+
+7.5 False LOW in the regulate bench
+-----------------------------------
+
+The regulate bench preset VOUT with .ic but left the divider to its
+operating point, which was solved with VDD12 at 0 V and so in the 2.0 V
+range (vfb = VOUT/2). Once RANGE came up, vfb settled with a time constant
+of about 1.3 us and still read 3% high 2 us later, so LOW fell at VOUT =
+2.93 V after 8 guarded turn-offs instead of 20 (tt, 3.0 V). The circuit
+itself holds its range from power-up, so this was a bench fault. The bench
+now presets the divider nodes for its range, which leaves 0.8 mV of error on
+vfb 3 us in, against 14 mV before (scratch deck of gc_vdiv alone, tt).
+VOUT also starts 1.4 k vset below vset, no lower than 1.55 V, so that the
+guarded state runs at least 20 turn-offs at every k.
+
+7.6 READY above 1.08 V (attempt 1)
+----------------------------------
+
+A comparator of a 9:1 rhigh divider of VDD12 against VREF, on an hv NMOS
+pair so that its tail fits a 1.08 V rail, set a latch through a current
+source only while it read "above". In DC sweeps of VDD12 it tripped at 1.116
+to 1.118 V at the four corners and at 1.111 to 1.121 V in the eight samples
+at tt, inside 1.08 to 1.14 V but only 19 mV below the ss rail. It was not
+installed: no ramp was run, and its current of about 11 uA is over the
+10 uA budget. On a 1 ms ramp it would set READY about 22 us after VDD12
+passes 1.08 V, which does not meet the 2 us of architecture section 6.6 on
+slow ramps. Next: an 11-unit divider (about 1.106 V), the four ramps on the
+bias bench, then installation.

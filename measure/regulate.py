@@ -26,11 +26,18 @@ RECTIFIER_VTH = 0.7
 # VX beyond a rail by this much means a body diode conducts
 DIODE_V = 0.3
 
+# Gate-oxide rating of the hv devices at their drawn lengths (volts)
+OXIDE_RATING = 3.3
+
+# Rectifier turn-offs that the trim needs before active (16 steps from the
+# middle code to either end, and some to settle)
+GUARDED_TURNOFFS = 20
+
+# Regulation cycles that the window must hold
+WINDOW_CYCLES = 2
+
 # Regulation cycles that start this soon after active are left out
 ACTIVE_SETTLE = 2e-6
-
-# Without two LOW rises the figures fall back to the last stretch of the run
-FALLBACK_WINDOW = 10e-6
 
 SIGNALS = {
     "time": "time",
@@ -49,6 +56,10 @@ SIGNALS = {
     "i_vctl": "i(vmctl)",
     "i_vxs": "i(vmxs)",
     "i_vdrv": "i(vmdrv)",
+    "zc": "v(xdut.zc)",
+    "tail": "v(xdut.tail)",
+    "replica": "v(xdut.xzcdp.xr)",
+    **{f"trim{bit}": f"v(xdut.trim{bit})" for bit in range(6)},
 }
 
 
@@ -85,9 +96,23 @@ def regulation_window(signals, after):
     time = signals["time"]
     rises = wave.crossings(time, signals["low"], logic_level(signals), "rise")
     rises = rises[rises > after]
-    if len(rises) >= 2:
-        return float(rises[0]), float(rises[-1]), len(rises) - 1
-    return max(float(time[0]), float(time[-1]) - FALLBACK_WINDOW), float(time[-1]), 0
+    if len(rises) < WINDOW_CYCLES + 1:
+        raise MeasureError(f"{max(0, len(rises) - 1)} whole regulation cycles after "
+                           f"{after * 1e6:.2f} us, {WINDOW_CYCLES} needed")
+    return float(rises[0]), float(rises[-1]), len(rises) - 1
+
+
+def trim_code(signals, instant):
+    """The trim code that gc_seq presents at an instant."""
+    level = logic_level(signals)
+    return sum((wave.sample(signals["time"], signals[f"trim{bit}"], instant) > level) << bit
+               for bit in range(6))
+
+
+def guarded_turnoffs(signals, t_active):
+    """Rectifier turn-offs before the sequencer goes active."""
+    offs = wave.crossings(signals["time"], signals["vout"] - signals["gp"], RECTIFIER_VTH, "fall")
+    return int(np.count_nonzero(offs < t_active))
 
 
 def vout_figures(signals, start, stop, vset):
@@ -162,12 +187,13 @@ def efficiency(signals, start, stop):
 # ----------------------------------------------------------------------------
 
 def releases(signals, start, stop):
-    """One record for each switch opening in [start, stop] that ends in a closing."""
+    """One record for each switch opening in [start, stop]."""
     time = signals["time"]
     loop, vx, vout = signals["loop"], signals["vx"], signals["vout"]
     gn, gp = signals["gn"], signals["gp"]
     drive = vout - gp
     rect = signals["rect"]
+    level = logic_level(signals) if "zc" in signals else None
 
     opens = wave.crossings(time, gn, SWITCH_VTH, "fall")
     closes = wave.crossings(time, gn, SWITCH_VTH, "rise")
@@ -179,16 +205,16 @@ def releases(signals, start, stop):
     records = []
     previous_open = None
     for t_open in opens:
-        later = closes[closes > t_open]
-        if t_open < start or t_open > stop or not len(later):
+        if t_open < start or t_open > stop:
             previous_open = t_open
             continue
-        t_close = float(later[0])
+        later = closes[closes > t_open]
         before = zeros_up[zeros_up < t_open]
         after = zeros_down[zeros_down > t_open]
-        if len(before) < 2 or not len(after):
-            previous_open = t_open
-            continue
+        if not len(later) or len(before) < 2 or not len(after):
+            raise MeasureError(f"the release at {t_open * 1e6:.4f} us has no closing, "
+                               "no two earlier rising zeros or no later falling zero")
+        t_close = float(later[0])
         zero, last_zero = float(before[-1]), float(before[-2])
         period = zero - last_zero
         peak = zero + period / 4.0
@@ -203,6 +229,14 @@ def releases(signals, start, stop):
             # Never on: the rectifier counts as off from the opening
             t_on = t_off = float(t_open)
 
+        span = (zero, t_close + 5e-9)
+        stress = {
+            "switch": np.abs(gn - vx),
+            "rectifier": np.abs(gp - vx),
+        }
+        if "replica" in signals:
+            stress["replica"] = np.abs(gp - signals["replica"])
+
         record = {
             "switch_open_ns": (t_open - peak) * 1e9,
             "rectifier_off_ns": (t_off - current_zero) * 1e9,
@@ -215,10 +249,18 @@ def releases(signals, start, stop):
             "diode_close_ns": wave.duration(time, vx < -DIODE_V, current_zero, t_close) * 1e9,
             "reverse_charge_nc": wave.integral(time, np.maximum(0.0, -rect), t_open, t_close) * 1e9,
             "charge_nc": wave.integral(time, rect, t_open, t_close) * 1e9,
-            "vgd_switch_v": wave.window_extreme(time, np.abs(gn - vx), zero, t_close + 5e-9, np.max),
-            "vgd_rectifier_v": wave.window_extreme(time, np.abs(gp - vx), zero, t_close + 5e-9, np.max),
             "time_us": t_open * 1e6,
         }
+        for device, voltage in stress.items():
+            record[f"vgd_{device}_v"] = wave.window_extreme(time, voltage, *span, np.max)
+            record[f"over_rating_{device}_ns"] = wave.duration(time, voltage > OXIDE_RATING, *span) * 1e9
+        if level is not None:
+            record["trim_code"] = trim_code(signals, t_open)
+            rises = wave.crossings(time, signals["zc"], level, "rise")
+            rises = rises[rises > t_close]
+            if not len(rises):
+                raise MeasureError(f"the release at {t_open * 1e6:.4f} us has no later zc rise")
+            record["tail"] = int(wave.sample(time, signals["tail"], float(rises[0])) > level)
         if previous_open is not None:
             record["spacing_cycles"] = int(np.count_nonzero((zeros_up > previous_open) & (zeros_up <= t_open)))
         records.append(record)
@@ -231,9 +273,11 @@ def releases(signals, start, stop):
 # ----------------------------------------------------------------------------
 
 RELEASE_ORDER = (
-    "time_us", "switch_open_ns", "rectifier_off_ns", "peak_current_a", "open_current_a",
-    "zero_slope_ma_ns", "spacing_cycles", "gp_pulses", "diode_on_ns", "diode_tail_ns",
-    "diode_close_ns", "reverse_charge_nc", "charge_nc", "vgd_switch_v", "vgd_rectifier_v",
+    "time_us", "switch_open_ns", "rectifier_off_ns", "trim_code", "tail", "peak_current_a",
+    "open_current_a", "zero_slope_ma_ns", "spacing_cycles", "gp_pulses", "diode_on_ns",
+    "diode_tail_ns", "diode_close_ns", "reverse_charge_nc", "charge_nc",
+    "vgd_switch_v", "over_rating_switch_ns", "vgd_rectifier_v", "over_rating_rectifier_ns",
+    "vgd_replica_v", "over_rating_replica_ns",
 )
 
 
@@ -241,9 +285,14 @@ def analyse(signals, vset):
     t_active = active_start(signals)
     if t_active is None:
         raise MeasureError("the sequencer never reached the active state")
+    guarded = guarded_turnoffs(signals, t_active)
+    if guarded < GUARDED_TURNOFFS:
+        raise MeasureError(f"{guarded} rectifier turn-offs before active, {GUARDED_TURNOFFS} needed")
     start, stop, cycles = regulation_window(signals, t_active + ACTIVE_SETTLE)
-    figures = {"active_us": t_active * 1e6, "window_start_us": start * 1e6,
-               "window_stop_us": stop * 1e6, "regulation_cycles": cycles}
+    figures = {"active_us": t_active * 1e6, "guarded_turnoffs": guarded,
+               "code_at_active": trim_code(signals, t_active + 1e-9),
+               "window_start_us": start * 1e6, "window_stop_us": stop * 1e6,
+               "regulation_cycles": cycles}
     figures.update(vout_figures(signals, start, stop, vset))
     figures.update(efficiency(signals, start, stop))
     span = stop - start
@@ -251,7 +300,11 @@ def analyse(signals, vset):
                   for key in ("i_vdd12", "i_vctl", "i_vxs"))
     figures["control_ua"] = control / span * 1e6
     figures["gate_drive_ua"] = wave.integral(signals["time"], signals["i_vdrv"], start, stop) / span * 1e6
-    return figures, releases(signals, t_active, float(signals["time"][-1]))
+    records = releases(signals, t_active, stop)
+    if not records:
+        raise MeasureError("no release between active and the end of the window")
+    figures["first_off_ns"] = records[0]["rectifier_off_ns"]
+    return figures, records
 
 
 def format_lines(figures, records):
@@ -262,9 +315,12 @@ def format_lines(figures, records):
             if name in record:
                 lines.append(f"{name} = {record[name]:.6g}")
     if records:
-        for name, pick in (("vgd_switch_v", max), ("vgd_rectifier_v", max),
-                           ("diode_on_ns", max), ("diode_close_ns", max)):
-            lines.append(f"{name}_max = {pick(r[name] for r in records):.6g}")
+        for name in ("vgd_switch_v", "vgd_rectifier_v", "vgd_replica_v", "over_rating_switch_ns",
+                     "over_rating_rectifier_ns", "over_rating_replica_ns", "diode_on_ns",
+                     "diode_close_ns"):
+            values = [record[name] for record in records if name in record]
+            if values:
+                lines.append(f"{name}_max = {max(values):.6g}")
     return lines
 
 

@@ -30,17 +30,16 @@ def analyse(signals, vset):
         figures["passive_us"] = float(passes[0]) * 1e6
 
     t_active = regulate.active_start(signals)
-    after = t_active if t_active is not None else float(time[-1])
+    if t_active is None:
+        raise regulate.MeasureError("the sequencer never reached the active state")
     level = regulate.logic_level(signals)
     rises = wave.crossings(time, signals["low"], level, "rise")
-    rises = rises[rises > after]
-    if len(rises) >= 2:
-        first = max(0, len(rises) - 1 - LAST_CYCLES)
-        start, stop, cycles = float(rises[first]), float(rises[-1]), len(rises) - 1 - first
-    else:
-        # No whole regulation cycle: the end of the run stands in
-        start, stop, cycles = float(time[-1]) - 2e-6, float(time[-1]), 0
-    figures["active_us"] = t_active * 1e6 if t_active is not None else -1.0
+    rises = rises[rises > t_active]
+    if len(rises) < 2:
+        raise regulate.MeasureError("no whole regulation cycle after the sequencer went active")
+    first = max(0, len(rises) - 1 - LAST_CYCLES)
+    start, stop, cycles = float(rises[first]), float(rises[-1]), len(rises) - 1 - first
+    figures["active_us"] = t_active * 1e6
     figures["regulation_cycles"] = cycles
     figures.update(regulate.vout_figures(signals, start, stop, vset))
     figures["window_start_us"] = start * 1e6

@@ -45,10 +45,28 @@ def transistor_efficiency(folder, header, netlist):
     done = subprocess.run([sys.executable, "-m", "measure.regulate", str(folder / "regulate.raw"),
                            "--vset", f"{POINT['vset']:g}"], cwd=ROOT, capture_output=True, text=True)
     (folder / "post.log").write_text(done.stdout + done.stderr)
-    match = re.search(r"^efficiency_pct = (\S+)$", done.stdout, re.MULTILINE)
-    if done.returncode != 0 or match is None:
+    if done.returncode != 0:
         raise model.RunError(f"transistor figures missing, see {folder / 'post.log'}")
-    return float(match.group(1))
+    return efficiency(done.stdout)
+
+
+def efficiency(text):
+    """The one efficiency figure printed by measure.regulate."""
+    found = re.findall(r"^efficiency_pct = (\S+)$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise model.RunError(f"{len(found)} efficiency figures in the transistor run")
+    try:
+        value = float(found[0])
+    except ValueError as error:
+        raise model.RunError(f"efficiency_pct is {found[0]!r}") from error
+    if not 0.0 < value < 100.0:
+        raise model.RunError(f"efficiency_pct is {value:g}")
+    return value
+
+
+def gap(model_value, transistor_value):
+    """Distance between the two efficiencies in points, either way round."""
+    return abs(model_value - transistor_value)
 
 
 # ----------------------------------------------------------------------------
@@ -56,7 +74,7 @@ def transistor_efficiency(folder, header, netlist):
 # ----------------------------------------------------------------------------
 
 def model_efficiency(folder, header, netlist, vtx):
-    p, _ = model.extract(folder, header, netlist)
+    p, _ = model.extract(folder, header, netlist, model.number("SIGNOFF_VDD"))
     binary = model.build(folder)
     _, trace, _, window = model.regulation_point(binary, folder, p, vtx, POINT["vset"], POINT["iload"],
                                                  POINT["k"])
@@ -88,7 +106,7 @@ def main():
 
     print(f"efficiency_transistor_pct = {efficiency_transistors:.6g}")
     print(f"efficiency_model_pct = {efficiency_model:.6g}")
-    print(f"efficiency_gap_pts = {abs(efficiency_model - efficiency_transistors):.6g}")
+    print(f"efficiency_gap_pts = {gap(efficiency_model, efficiency_transistors):.6g}")
     return 0
 
 

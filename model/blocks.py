@@ -14,6 +14,19 @@ SUPPLIES = (3.0, 2.0)
 # Loop current slope at its zero in regulation (A/s), near 0.49 A at 6.78 MHz
 ZERO_SLOPE = 20e6
 
+# Trim codes of gc_zcdp at which its trip is measured; the model interpolates
+TRIM_CODES = (0, 16, 32, 48, 63)
+MIDDLE_CODE = 32
+
+# Rectifier current range covered by the static trip ramp (A)
+TRIP_TOP = 0.9
+TRIP_BOTTOM = -0.4
+
+# Ends of the 1 ns PON pulses after the PON fall in the blanking cycles
+BLANK_ENDS = (3e-9, 3.5e-9, 4e-9, 4.5e-9, 5e-9, 6e-9, 7e-9)
+BLANK_START = 620e-9
+BLANK_PERIOD = 60e-9
+
 
 class BlockError(RuntimeError):
     pass
@@ -96,21 +109,48 @@ end
 
 
 def driver_deck(header, netlist):
-    """Delays and drive charge of gc_drvn with gc_swn and gc_drvp with gc_rectp."""
-    return preamble("* grabcurrent model: gate drivers", header, netlist) + """
+    """Delays, drive charge and tail blanking of gc_drvn and gc_drvp with their devices."""
+
+    # Tail blanking: one 38 ns zc-high phase per pulse after 600 ns, gn held
+    # low. PON rises at +3 ns and falls at +28 ns, then a 1 ns PON pulse ends
+    # the given time after that fall. gc_drvp sets TAIL on PON high inside
+    # its window, so the window opens between the last pulse end that leaves
+    # TAIL low and the first that sets it. TAIL is read before the next rise.
+    # The rectifier stays on for 25 ns as in a release: after 7 ns gc_drvp had
+    # not yet seen GP low at ss_cold and no blanking was left.
+    zc_points, pon_points, reads = [], [], []
+    for index, end in enumerate(BLANK_ENDS):
+        rise = BLANK_START + index * BLANK_PERIOD
+        fall = rise + 28e-9
+        zc_points += [rise, 0, rise + 0.3e-9, "vdd", rise + 38e-9, "vdd", rise + 38.3e-9, 0]
+        pon_points += [rise + 3e-9, 0, rise + 3.3e-9, "vdd", fall, "vdd", fall + 0.3e-9, 0,
+                       fall + end - 1.15e-9, 0, fall + end - 0.85e-9, "vdd",
+                       fall + end - 0.15e-9, "vdd", fall + end + 0.15e-9, 0]
+        reads += [f"  meas tran tail{index} find v(tail) at={(rise + BLANK_PERIOD - 1e-9) * 1e9:.1f}n",
+                  f"  echo \"drvp_tail{index}_$vs = $&tail{index}\""]
+    stop = BLANK_START + len(BLANK_ENDS) * BLANK_PERIOD + 5e-9
+
+    def points(values):
+        pairs = [f"{t * 1e9:.2f}n {{{v}}}" if isinstance(v, str) else f"{t * 1e9:.2f}n {v}"
+                 for t, v in zip(values[::2], values[1::2])]
+        return "\n+ ".join(" ".join(pairs[n:n + 4]) for n in range(0, len(pairs), 4))
+
+    return preamble("* grabcurrent model: gate drivers", header, netlist) + f"""
 .param vs = 3.0
 
-vvdd   vdd12 0 {vdd}
-vctl   vctl  0 {vs}
-vdrvn  vdrvn 0 {vs}
-vdrvp  vdrvp 0 {vs}
+vvdd   vdd12 0 {{vdd}}
+vctl   vctl  0 {{vs}}
+vdrvn  vdrvn 0 {{vs}}
+vdrvp  vdrvp 0 {{vs}}
 
 * switch side: active and armed, opened by fire, closed at the zc fall
-vsrdy  srdy  0 pwl(0 0 20n 0 20.3n {vdd})
-vszc   szc   0 pwl(0 0 100n 0 100.3n {vdd} 200n {vdd} 200.3n 0
-+                  247.5n 0 247.8n {vdd} 321n {vdd} 321.3n 0 395n 0 395.3n {vdd})
-vsfire sfire 0 pwl(0 0 129n 0 129.3n {vdd} 201n {vdd} 201.3n 0
-+                  276.5n 0 276.8n {vdd} 322n {vdd} 322.3n 0)
+vsrdy  srdy  0 pwl(0 0 20n 0 20.3n {{vdd}})
+vszc   szc   0 pwl(0 0 100n 0 100.3n {{vdd}} 200n {{vdd}} 200.3n 0
++                  247.5n 0 247.8n {{vdd}} 321n {{vdd}} 321.3n 0 395n 0 395.3n {{vdd}}
++                  580n {{vdd}} 580.3n 0
++ {points(zc_points)})
+vsfire sfire 0 pwl(0 0 129n 0 129.3n {{vdd}} 201n {{vdd}} 201.3n 0
++                  276.5n 0 276.8n {{vdd}} 322n {{vdd}} 322.3n 0)
 rrdy   srdy  ready  200
 rzc    szc   zc     200
 rfire  sfire fire   200
@@ -123,28 +163,33 @@ vvxn   vxns 0 0
 rvxn   vxn  vxns 50m
 
 * rectifier side: gn falls first at 129 ns, pon first at 420 ns
-vspen  spen  0 pwl(0 0 20n 0 20.3n {vdd})
-vspon  spon  0 pwl(0 0 134n 0 134.3n {vdd} 170n {vdd} 170.3n 0
-+                  420n 0 420.3n {vdd} 465n {vdd} 465.3n 0)
-vsgn   sgn   0 pwl(0 {vs} 129n {vs} 131n 0 202n 0 204n {vs}
-+                  424n {vs} 426n 0 497n 0 499n {vs})
+vspen  spen  0 pwl(0 0 20n 0 20.3n {{vdd}})
+vspon  spon  0 pwl(0 0 134n 0 134.3n {{vdd}} 170n {{vdd}} 170.3n 0
++                  420n 0 420.3n {{vdd}} 465n {{vdd}} 465.3n 0
++ {points(pon_points)})
+vsgn   sgn   0 pwl(0 {{vs}} 129n {{vs}} 131n 0 202n 0 204n {{vs}}
++                  424n {{vs}} 426n 0 497n 0 499n {{vs}} 590n {{vs}} 592n 0)
 rpen   spen  pen  200
 rpon   spon  pon  200
 rgnp   sgn   gnp  2
-xdrvp  pon pen zc gnp gp vdd12 vctl vdrvp 0 gc_drvp
-xrect  vxp gp vdrvp gc_rectp
-vvxp   vxps vdrvp 0.1
-rvxp   vxp  vxps 50m
+xdrvp  pon pen zc gnp gp done tail vdd12 vctl vdrvp 0 gc_drvp
+* VX is held at VOUT: a VX source 0.1 V above it through 50 mOhm stopped the
+* blanking cycles with 'timestep too small' at tt
+xrect  vdrvp gp vdrvp gc_rectp
+xldone ndone done vdd12 0 sg13g2_buf_1
+xltail ntail tail vdd12 0 sg13g2_buf_1
+cdone  done 0 10f
+ctail  tail 0 10f
 
 .option method=gear reltol=1e-4
 
 .control
 set num_threads=1
-save gn gp gnp pon fire zc vdrvn#branch vdrvp#branch
+save gn gp gnp pon fire zc tail vdrvn#branch vdrvp#branch
 foreach vs 3.0 2.0
   alterparam vs=$vs
   reset
-  tran 20p 560n
+  tran 20p {stop * 1e9:.1f}n 0 0.2n
   let drive = $vs - v(gp)
   meas tran drvn_off  trig v(fire) val=0.6 td=250n rise=1 targ v(gn) val=0.7 td=250n fall=1
   meas tran drvn_on   trig v(zc) val=0.6 td=250n fall=1 targ v(gn) val=0.7 td=250n rise=1
@@ -162,20 +207,114 @@ foreach vs 3.0 2.0
   echo "drvp_dead_$vs = $&drvp_dead"
   echo "drvn_q_$vs = $&drvn_q"
   echo "drvp_q_$vs = $&drvp_q"
+""" + "\n".join(reads) + """
 end
 .endc
 .end
 """
 
 
-def sense_deck(header, netlist, slope_n, slope_p, trip_guess):
+def trim_sources(prefix, supply):
+    """Kit buffers on the rail that present the trim levels to gc_zcdp."""
+    return (f"r{prefix}hi {supply} {prefix}hin 1k\n"
+            f"x{prefix}hi {prefix}1 {prefix}hin {supply} 0 sg13g2_buf_1\n"
+            f"r{prefix}lo 0 {prefix}lon 1k\n"
+            f"x{prefix}lo {prefix}0 {prefix}lon {supply} 0 sg13g2_buf_1")
+
+
+def trim_pins(prefix, code):
+    return " ".join(f"{prefix}{code >> bit & 1}" for bit in range(6))
+
+
+def trim_deck(header, netlist, ron_3, ron_2):
+    """Static trip of gc_zcdp at each measured code, one instance a code.
+
+    VX - VCTL falls from TRIP_TOP to TRIP_BOTTOM times the rectifier
+    resistance with GP low, as at the end of a release, and each trip is
+    read where its PON falls.
+    """
+    start, span = 2.5e-6, 2e-6
+    instances = []
+    for code in TRIM_CODES:
+        instances.append(
+            f"xzcdp{code} vxs vctl gp{code} pon{code} {trim_pins('tr', code)} ib{code} vdd12 0 gc_zcdp\n"
+            f"rgp{code} gps gp{code} 20\n"
+            f"xbias{code} vdd12 0 vref rdy{code} ibn{code} ib{code} ibd{code} ibv{code} gc_bias\n"
+            f"xlbn{code} ibn{code} ibn{code} vdd12 vdd12 sg13_lv_pmos w=5u l=2u\n"
+            f"xlbd{code} ibd{code} ibd{code} vdd12 vdd12 sg13_lv_pmos w=5u l=2u\n"
+            f"xlbv{code} ibv{code} ibv{code} vdd12 vdd12 sg13_lv_pmos w=5u l=2u\n"
+            f"xlpon{code} npon{code} pon{code} vdd12 0 sg13g2_buf_1\n"
+            f"cpon{code} pon{code} 0 20f")
+    reads = []
+    for code in TRIM_CODES:
+        reads += [f"  meas tran fall{code} when v(pon{code})=half fall=1 from={start * 1e9:.1f}n",
+                  f"  let zcdp_trip_c{code} = top - (top - bottom)*(fall{code} - {start * 1e9:.1f}n)/{span * 1e9:.1f}n",
+                  f"  echo \"zcdp_trip_c{code}_$vs = $&zcdp_trip_c{code}\""]
+    levels = {3.0: (TRIP_TOP * ron_3, TRIP_BOTTOM * ron_3), 2.0: (TRIP_TOP * ron_2, TRIP_BOTTOM * ron_2)}
+    return preamble("* grabcurrent model: rectifier comparator trim", header, netlist) + f"""
+.param vs = 3.0
+.param top = {levels[3.0][0]:.6g}
+.param bottom = {levels[3.0][1]:.6g}
+
+vsrc   src   0 pwl(0 0 0.2u 0 0.7u {{vdd}})
+rsrc   src   vdd12 1
+cdec   vdd12 0 100n
+vctl   vctl  0 {{vs}}
+vrefs  refs  0 1.0
+rref   refs  vref  10k
+
+* closed switch, then a release that ramps down through every trip
+vxsrc  xsrc  0 pwl(0 -6m {start * 1e9 - 12:.1f}n -6m {start * 1e9 - 10:.1f}n {{vs+0.8}}
++ {start * 1e9 - 1:.1f}n {{vs+0.8}} {start * 1e9:.1f}n {{vs+top}}
++ {(start + span) * 1e9:.1f}n {{vs+bottom}} {(start + span) * 1e9 + 2:.1f}n -0.8)
+rxs    xsrc  vxs   1
+
+* rectifier gate low from just after the release, as from gc_drvp
+vgp    gps   0 pwl(0 {{vs}} {start * 1e9 - 9:.1f}n {{vs}} {start * 1e9 - 8:.1f}n 0)
+
+{trim_sources("tr", "vdd12")}
+
+{chr(10).join(instances)}
+
+.csparam rail = {{vdd}}
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save {" ".join(f"pon{code}" for code in TRIM_CODES)}
+foreach vs 3.0 2.0
+  alterparam vs=$vs
+  if $vs = 3.0
+    alterparam top={levels[3.0][0]:.6g}
+    alterparam bottom={levels[3.0][1]:.6g}
+    let top = {levels[3.0][0]:.6g}
+    let bottom = {levels[3.0][1]:.6g}
+  else
+    alterparam top={levels[2.0][0]:.6g}
+    alterparam bottom={levels[2.0][1]:.6g}
+    let top = {levels[2.0][0]:.6g}
+    let bottom = {levels[2.0][1]:.6g}
+  end
+  reset
+  tran 0.1n {(start + span) * 1e9 + 20:.1f}n 0 1n
+  let half = rail/2
+""" + "\n".join(reads) + """
+end
+.endc
+.end
+"""
+
+
+def sense_deck(header, netlist, slope_n, slope_p, trips):
     """gc_zcdn, gc_dly and gc_zcdp on one VX waveform, biased by gc_bias.
 
-    slope_n is the VX slope at a current zero with the switch closed and
-    slope_p the slope of VX - VOUT at the end of a release (V/s).
+    slope_n is the VX slope at a current zero with the switch closed, slope_p
+    the slope of VX - VOUT at the end of a release (V/s), and trips the
+    static trip of gc_zcdp at the middle code for 3.0 V and 2.0 V.
     """
     t0 = 4e-6
     pieces = [(0.0, -6e-3), (t0, -6e-3)]
+    gate = [(0.0, "vs")]
 
     def ramp_to(value, slope):
         last_time, last_value = pieces[-1]
@@ -189,6 +328,11 @@ def sense_deck(header, netlist, slope_n, slope_p, trip_guess):
     def jump(value, duration):
         last_time = pieces[-1][0]
         pieces.append((last_time + duration, value))
+
+    def rectifier(on, after):
+        instant = pieces[-1][0] + after
+        gate.append((instant, gate[-1][1]))
+        gate.append((instant + 1e-9, 0.0 if on else "vs"))
 
     marks = {}
 
@@ -213,37 +357,27 @@ def sense_deck(header, netlist, slope_n, slope_p, trip_guess):
             marks[f"zero_down_{cycle}"] = pieces[-1][0] - 10e-3 / slope_n
             hold(73.75e-9 - 20e-3 / slope_n)
 
-    # release: body diode, rectifier current ramping down through the trip
+    # release: body diode, then the rectifier current ramping down through
+    # the trip; GP falls as gc_drvp would drive it after the PON rise
     hold(36.9e-9 - 10e-3 / slope_n)
     marks["release"] = pieces[-1][0]
     jump("vs+0.8", 2e-9)
+    rectifier(True, 1e-9)
     hold(2e-9)
-    top = 0.5 * slope_p / ZERO_SLOPE
+    top = max(trips.values()) + 60e-3
     jump(f"vs{top:+.6g}", 1e-9)
     marks["rect_start"] = pieces[-1][0]
-    end_level = -0.3 * trip_guess
+    end_level = min(trips.values()) - 30e-3
     pieces.append((pieces[-1][0] + (top - end_level) / slope_p, f"vs{end_level:+.6g}"))
     marks["rect_stop"] = pieces[-1][0]
+    rectifier(False, 0.0)
     jump(-0.8, 2e-9)
     marks["swing"] = pieces[-1][0]
     hold(3e-9)
     jump(-6e-3, 1e-9)
     hold(60e-9)
 
-    # slow release for the static trip of gc_zcdp
-    jump("vs+0.8", 2e-9)
-    hold(8e-9)
-    slow_top = 3 * trip_guess
-    jump(f"vs{slow_top:+.6g}", 1e-9)
-    marks["slow_start"] = pieces[-1][0]
-    pieces.append((pieces[-1][0] + 3.5 * trip_guess / 0.05e6, f"vs{-0.5 * trip_guess:+.6g}"))
-    marks["slow_stop"] = pieces[-1][0]
-    jump(-0.8, 2e-9)
-    hold(3e-9)
-    jump(-6e-3, 1e-9)
-    hold(100e-9)
-
-    # body-diode tail, then the swing to the low-side diode
+    # body-diode tail with the rectifier off, then the swing to the low-side diode
     jump("vs+0.8", 2e-9)
     hold(15e-9)
     marks["tail_top"] = pieces[-1][0]
@@ -257,8 +391,10 @@ def sense_deck(header, netlist, slope_n, slope_p, trip_guess):
     def value(level):
         return f"{{{level}}}" if isinstance(level, str) else f"{level:.6g}"
 
-    points = " ".join(f"{t * 1e9:.4f}n {value(v)}" for t, v in pieces)
-    wrapped = "\n+ ".join(re.findall(r"(?:\S+ \S+ ?){1,6}", points))
+    def pwl(points):
+        text = " ".join(f"{t * 1e9:.4f}n {value(v)}" for t, v in points)
+        return "\n+ ".join(re.findall(r"(?:\S+ \S+ ?){1,6}", text))
+
     text = preamble("* grabcurrent model: sense comparators and release delay", header, netlist) + f"""
 .param vs = 3.0
 .param rng = 1
@@ -269,7 +405,7 @@ cdec   vddp  0 100n
 vm12   vddp  vdd12 0
 vctls  ctls  0 {{vs}}
 vmctl  ctls  vctl  0
-vxsrc  xsrc  0 pwl({wrapped})
+vxsrc  xsrc  0 pwl({pwl(pieces)})
 rxs    xsrc  xsm   1
 vmxs   xsm   vxs   0
 vrng   rngs  0 {{rng*vdd}}
@@ -277,12 +413,17 @@ rrng   rngs  range 1k
 vrefs  refs  0 {{vref}}
 rref   refs  vrefp 10k
 
+* rectifier gate, 1 ns edges as from the gc_drvp taper
+vgp    gps   0 pwl({pwl(gate)})
+rgp    gps   gp    20
+
 xzcdn  vxs zc ibzn vdd12 0            gc_zcdn
-xzcdp  vxs vctl pon ibzp vdd12 0      gc_zcdp
+xzcdp  vxs vctl gp pon {trim_pins('tr', MIDDLE_CODE)} ibzp vdd12 0 gc_zcdp
 xdly   zc fire ibdly vdd12 0          gc_dly
 xvdiv  vctl range vfb vdd12 0         gc_vdiv
 xvcmp  vfb vrefp low ibvc vdd12 0     gc_vcmp
-xbias  vdd12 0 ready ibzn ibzp ibdly ibvc gc_bias
+xbias  vdd12 0 vrefp ready ibzn ibzp ibdly ibvc gc_bias
+{trim_sources("tr", "vdd12")}
 
 * next stages as in gc_top
 xlzc   nzc   zc   vdd12 0 sg13g2_buf_1
@@ -306,6 +447,11 @@ foreach vs 3.0 2.0
     alterparam rng=1
   else
     alterparam rng=0
+  end
+  if $vs = 3.0
+    let trip_mid = {trips[3.0]:.6g}
+  else
+    let trip_mid = {trips[2.0]:.6g}
   end
   reset
   tran 20p {stop * 1e9:.3f}n 0 0.2n
@@ -335,18 +481,15 @@ foreach vs 3.0 2.0
   echo "zcdn_swing_$vs = $&zcdn_swing"
 
   meas tran pon_fast when v(pon)=half fall=1 from={marks['rect_start'] * 1e9:.4f}n
-  meas tran pon_slow when v(pon)=half fall=1 from={marks['slow_start'] * 1e9:.4f}n
   meas tran pon_rise when v(pon)=half rise=1 from={marks['release'] * 1e9:.4f}n
   meas tran up_cross when over=0 rise=1 from={marks['release'] * 1e9:.4f}n
-  let zcdp_trip = {slow_top:.6g} - 0.05e6*(pon_slow - {marks['slow_start'] * 1e9:.4f}n)
-  let fast_cross = {marks['rect_start'] * 1e9:.4f}n + ({top:.6g} - zcdp_trip)/{slope_p:.6g}
+  let fast_cross = {marks['rect_start'] * 1e9:.4f}n + ({top:.6g} - trip_mid)/{slope_p:.6g}
   let zcdp_delay = pon_fast - fast_cross
   let zcdp_on = pon_rise - up_cross
-  echo "zcdp_trip_$vs = $&zcdp_trip"
   echo "zcdp_delay_$vs = $&zcdp_delay"
   echo "zcdp_on_$vs = $&zcdp_on"
   meas tran pon_tail when v(pon)=half fall=1 from={marks['tail_top'] * 1e9:.4f}n
-  let zcdp_swing = pon_tail - {marks['tail_swing'] * 1e9:.4f}n + 2n*0.8/($vs + 1.6)
+  let zcdp_swing = pon_tail - {marks['tail_swing'] * 1e9:.4f}n + 2n*($vs + 0.8)/($vs + 1.6)
   echo "zcdp_swing_$vs = $&zcdp_swing"
 
   meas tran i12  avg i(vm12)  from={t0 * 1e9:.1f}n to={stop * 1e9:.1f}n
@@ -386,7 +529,7 @@ vctls  ctls  0 pwl(0 {vs*1.015} 20u {vs*1.015} 35u {vs*0.985} 50u {vs*1.015}
 +                  72.001u {vs*(hi+0.002)} 78u {vs*(hi+0.002)})
 rctl   ctls  vctl 1
 
-xbias  vdd12 0 ready ibzn ibzp ibdly ibvc gc_bias
+xbias  vdd12 0 vrefp ready ibzn ibzp ibdly ibvc gc_bias
 xlzn   ibzn  ibzn  vdd12 vdd12 sg13_lv_pmos w=5u  l=2u
 xldly  ibdly ibdly vdd12 vdd12 sg13_lv_pmos w=5u  l=2u
 xlzp   ibzp  ibzp  vctl  vctl  sg13_hv_pmos w=10u l=1u
@@ -489,3 +632,31 @@ def require(values, name, low, high):
     if not math.isfinite(value) or not low <= value <= high:
         raise BlockError(f"{name} = {value:g} is outside {low:g} .. {high:g}")
     return value
+
+
+def blanking(values, supply):
+    """Tail blanking of gc_drvp from the TAIL levels after each PON pulse.
+
+    TAIL must be low for the pulses that end earliest and high for the
+    later ones; the window is taken to open midway between the last pulse
+    end that leaves TAIL low and the first that sets it.
+    """
+    if len(values) != len(BLANK_ENDS):
+        raise BlockError(f"{len(values)} TAIL levels for {len(BLANK_ENDS)} pulses")
+    levels = []
+    for value in values:
+        if not math.isfinite(value):
+            raise BlockError("a TAIL level was not printed")
+        if not -0.1 * supply <= value <= 1.1 * supply:
+            raise BlockError(f"TAIL level {value:g} V is outside the rail")
+        if 0.2 * supply < value < 0.8 * supply:
+            raise BlockError(f"TAIL level {value:g} V is neither low nor high")
+        levels.append(value > 0.5 * supply)
+    if not any(levels):
+        raise BlockError(f"TAIL stays low for every PON pulse up to {BLANK_ENDS[-1] * 1e9:g} ns")
+    first = levels.index(True)
+    if not all(levels[first:]):
+        raise BlockError("TAIL is not set by every PON pulse after the first that sets it")
+    if first == 0:
+        raise BlockError(f"TAIL is set by a PON pulse that ends {BLANK_ENDS[0] * 1e9:g} ns after the fall")
+    return (BLANK_ENDS[first - 1] + BLANK_ENDS[first]) / 2

@@ -43,10 +43,17 @@ module gc_model;
     real drvp_on_2, drvp_on_3, drvp_off_2, drvp_off_3, drvp_dead_2, drvp_dead_3;
     real zcdn_trip_up, zcdn_trip_down, zcdn_rise, zcdn_fall, zcdn_swing;
     real dly_delay;
-    real zcdp_trip_2, zcdp_trip_3, zcdp_delay_2, zcdp_delay_3, zcdp_on_2, zcdp_on_3;
+    real zcdp_delay_2, zcdp_delay_3, zcdp_on_2, zcdp_on_3;
     real zcdp_swing_2, zcdp_swing_3;
     real vcmp_lo, vcmp_hi, vcmp_rise, vcmp_fall;
     real control_2, control_3, ready_delay;
+    real drvp_blank_2, drvp_blank_3, active_hold, after_active;
+
+    // gc_zcdp trip (VX - VOUT) at the measured codes, at 2.0 V and 3.0 V
+    localparam int CODES = 5;
+    localparam int TRIM_CODES [CODES] = '{0, 16, 32, 48, 63};
+    real zcdp_trip_2 [CODES];
+    real zcdp_trip_3 [CODES];
 
     function automatic real argument(string name);
         real value;
@@ -62,6 +69,18 @@ module gc_model;
         real x;
         x = (vout - 2.0) < 0.0 ? 0.0 : ((vout - 2.0) > 1.0 ? 1.0 : vout - 2.0);
         return at_2 + (at_3 - at_2) * x;
+    endfunction
+
+    // Linear in the code between the measured codes
+    function automatic real trip(int code, real vout);
+        int  n;
+        real x;
+        n = 0;
+        while (n < CODES - 2 && code > TRIM_CODES[n + 1])
+            n++;
+        x = real'(code - TRIM_CODES[n]) / real'(TRIM_CODES[n + 1] - TRIM_CODES[n]);
+        return follow(zcdp_trip_2[n] + x * (zcdp_trip_2[n + 1] - zcdp_trip_2[n]),
+                      zcdp_trip_3[n] + x * (zcdp_trip_3[n + 1] - zcdp_trip_3[n]), vout);
     endfunction
 
     // ------------------------------------------------------------------------
@@ -88,8 +107,8 @@ module gc_model;
     // ------------------------------------------------------------------------
     // Sequencer, the product RTL
     // ------------------------------------------------------------------------
-    logic [2:0] sense;
-    logic [2:0] control;
+    logic [4:0] sense;
+    logic [8:0] control;
     gc_seq seq (.sense(sense), .control(control));
 
     // ------------------------------------------------------------------------
@@ -123,7 +142,9 @@ module gc_model;
         real  step_vx, zc_delay, pon_delay, charge;
         bit   rail, ready, zc, fire, low, pon, closed, conducts, q, p, armed, p_old, closed_old;
         bit   dead_start, active, arm, pen, low_old, in_release, gate;
-        int   low_rises, pulses;
+        bit   seq_active, zc_old, done_set, tail_set, done, tail;
+        int   low_rises, pulses, code, code_open;
+        real  t_release, t_active;
         real  delay;
 
         // --------------------------------------------------------------------
@@ -155,7 +176,10 @@ module gc_model;
         zcdn_fall   = argument("zcdn_fall");
         zcdn_swing  = argument("zcdn_swing");
         dly_delay   = argument("dly_delay");
-        zcdp_trip_2 = argument("zcdp_trip_2");   zcdp_trip_3 = argument("zcdp_trip_3");
+        for (int n = 0; n < CODES; n++) begin
+            zcdp_trip_2[n] = argument($sformatf("zcdp_trip_c%0d_2", TRIM_CODES[n]));
+            zcdp_trip_3[n] = argument($sformatf("zcdp_trip_c%0d_3", TRIM_CODES[n]));
+        end
         zcdp_delay_2 = argument("zcdp_delay_2"); zcdp_delay_3 = argument("zcdp_delay_3");
         zcdp_on_2   = argument("zcdp_on_2");     zcdp_on_3   = argument("zcdp_on_3");
         zcdp_swing_2 = argument("zcdp_swing_2"); zcdp_swing_3 = argument("zcdp_swing_3");
@@ -163,6 +187,9 @@ module gc_model;
         vcmp_rise   = argument("vcmp_rise");     vcmp_fall   = argument("vcmp_fall");
         control_2   = argument("control_2");     control_3   = argument("control_3");
         ready_delay = argument("ready_delay");
+        drvp_blank_2 = argument("drvp_blank_2"); drvp_blank_3 = argument("drvp_blank_3");
+        active_hold  = argument("active_hold");
+        after_active = argument("after_active");
         if (!$value$plusargs("trace=%s", trace_file) || !$value$plusargs("events=%s", event_file)) begin
             $display("gc_model: +trace and +events are needed");
             $fatal(1);
@@ -199,14 +226,17 @@ module gc_model;
         last_zero = -1.0; previous_zero = -1.0;
         t_open = 0.0; i_open = 0.0; t_on = 0.0; t_off = 0.0; t_zero_down = 0.0;
         low_rises = 0; low_old = 0; pulses = 0;
+        seq_active = 0; active = 0; zc_old = 0;
+        done_set = 0; tail_set = 0; done = 0; tail = 0;
+        code = 32; code_open = 32; t_release = 0.0; t_active = -1.0;
         next_trace = 0.0;
         stop_time  = t_stop;
 
         // An edge on ready applies the asynchronous reset of the sequencer,
         // whose flip-flops are written as edge-triggered.
-        sense = 3'b100;
+        sense = 5'b10000;
         #1;
-        sense = 3'b000;
+        sense = 5'b00000;
         #1;
 
         // --------------------------------------------------------------------
@@ -332,12 +362,36 @@ module gc_model;
                 pon_delay = follow(zcdp_swing_2, zcdp_swing_3, vout);
             else
                 pon_delay = follow(zcdp_delay_2, zcdp_delay_3, vout);
-            pon  = settle(PON, (vx - vout) > follow(zcdp_trip_2, zcdp_trip_3, vout), t, pon_delay);
+            pon  = settle(PON, (vx - vout) > trip(code, vout), t, pon_delay);
 
-            // Sequencer
-            sense = {ready, low, zc};
+            // ----------------------------------------------------------------
+            // Turn-off report of gc_drvp, captured at the zc fall
+            // ----------------------------------------------------------------
+            // PON high once the blanking after the release has passed
+            if (zc && pon && done_set && t >= t_release + follow(drvp_blank_2, drvp_blank_3, vout))
+                tail_set = 1;
+            if (!zc && zc_old) begin
+                done = done_set;
+                tail = tail_set;
+                done_set = 0;
+                tail_set = 0;
+                if (done)
+                    $fdisplay(events, "turnoff %.6e %0d %0d %0d", t, tail, code, active);
+            end
+            zc_old = zc;
+
+            // Sequencer; active can be held back from the drivers
+            sense = {ready, low, zc, done, tail};
             #(STEP_PS);
-            {pen, active, arm} = control;
+            {pen, seq_active, arm} = control[8:6];
+            code = control[5:0];
+            if (seq_active && t_active < 0.0) begin
+                t_active = t;
+                $fdisplay(events, "active %.6e %0d", t, code);
+                if (after_active > 0.0 && t + after_active < stop_time)
+                    stop_time = t + after_active;
+            end
+            active = seq_active && t >= t_active + active_hold;
 
             // ----------------------------------------------------------------
             // Switch driver: open latch q, reset-dominant on zc low
@@ -358,6 +412,10 @@ module gc_model;
             p_old = p;
             p = ready && pon && ((pen && armed && !closed) || p);
             armed = !zc || (armed && !p);
+            if (p_old && !p && zc) begin
+                done_set  = 1;
+                t_release = t;
+            end
             if (p && !p_old)
                 dead_start = closed_old && !closed;
             if (p)
@@ -386,14 +444,16 @@ module gc_model;
                 q_release  = 0.0;
                 t_open     = t;
                 i_open     = i2;
+                code_open  = code;
                 t_on       = t;
                 t_off      = t;
                 pulses     = 0;
             end
             if (!closed_old && closed && in_release) begin
                 in_release = 0;
-                $fdisplay(events, "release %.6e %.6e %.6e %.6e %.6e %.6e %.6e %.6e %0d",
-                          t_open, i_open, t_on, t_off, t, q_release, last_zero, previous_zero, pulses);
+                $fdisplay(events, "release %.6e %.6e %.6e %.6e %.6e %.6e %.6e %.6e %0d %0d",
+                          t_open, i_open, t_on, t_off, t, q_release, last_zero, previous_zero, pulses,
+                          code_open);
             end
 
             // ----------------------------------------------------------------

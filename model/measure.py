@@ -43,9 +43,14 @@ def read_trace(path):
     return trace
 
 
+# Event lines: kind and number of values
+EVENT_SIZES = {"zero_up": 1, "zero_down": 1, "release": 10, "turnoff": 4, "active": 2}
+
+
 def read_events(path):
-    """Zero crossings and release records; the file must end with its end line."""
-    events = {"zero_up": [], "zero_down": [], "release": [], "end": None}
+    """Zero crossings, turn-offs and release records; the file must end with its end line."""
+    events = {kind: [] for kind in EVENT_SIZES}
+    events["end"] = None
     try:
         with open(path) as handle:
             for number, line in enumerate(handle, 1):
@@ -55,8 +60,8 @@ def read_events(path):
                 kind, values = words[0], [float(word) for word in words[1:]]
                 if kind in ("zero_up", "zero_down") and len(values) == 1:
                     events[kind].append(values[0])
-                elif kind == "release" and len(values) == 9:
-                    events["release"].append(values)
+                elif kind in EVENT_SIZES and len(values) == EVENT_SIZES[kind]:
+                    events[kind].append(values)
                 elif kind == "end" and len(values) == 1:
                     events["end"] = values[0]
                 else:
@@ -65,6 +70,8 @@ def read_events(path):
         raise MeasureError(f"{path}: {error}") from error
     if events["end"] is None:
         raise MeasureError(f"{path}: the run did not finish")
+    if len(events["active"]) > 1:
+        raise MeasureError(f"{path}: active was set more than once")
     return events
 
 
@@ -176,7 +183,7 @@ def releases(events, start, stop):
     zeros_down = np.array(events["zero_down"])
     records = []
     previous_open = None
-    for t_open, i_open, t_on, t_off, t_close, charge, zero, last_zero, pulses in events["release"]:
+    for t_open, i_open, t_on, t_off, t_close, charge, zero, last_zero, pulses, code in events["release"]:
         if start <= t_open <= stop and zero > 0 and last_zero > 0:
             after = zeros_down[zeros_down > t_open]
             if not len(after):
@@ -188,6 +195,7 @@ def releases(events, start, stop):
                 "charge_nc": charge * 1e9,
                 "diode_on_ns": (t_on - t_open) * 1e9,
                 "gp_pulses": int(pulses),
+                "trim_code": int(code),
             }
             if previous_open is not None:
                 record["spacing_cycles"] = int(np.count_nonzero((zeros_up > previous_open) & (zeros_up <= t_open)))
@@ -209,3 +217,30 @@ def worst(values):
     if not values or not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
         raise MeasureError("no figures to pick the worst from")
     return max(values)
+
+
+# ----------------------------------------------------------------------------
+# Guarded start and trim
+# ----------------------------------------------------------------------------
+
+def activation(events):
+    """Time at which the sequencer set active and its trim code then."""
+    if not events["active"]:
+        raise MeasureError("the sequencer never set active")
+    t_active, code = events["active"][0]
+    return t_active, int(code)
+
+
+def guarded_turnoffs(events):
+    """Rectifier turn-offs that gc_drvp reported before active."""
+    t_active, _ = activation(events)
+    return sum(1 for t, tail, code, active in events["turnoff"] if t < t_active)
+
+
+def after_active(events):
+    """Release records of every release that opens after active, in order."""
+    t_active, _ = activation(events)
+    records = releases(events, t_active, events["end"])
+    if not records:
+        raise MeasureError("no release after active")
+    return records

@@ -60,7 +60,11 @@ def routing_violations(reports):
 def antenna_violations(folder, results):
     script = folder / "antenna.tcl"
     script.write_text(f"read_db {results / '6_final.odb'}\ncheck_antennas\n")
-    text = run(["openroad", "-exit", "-no_init", str(script)], folder, "antenna.log")
+    return antenna_counts(run(["openroad", "-exit", "-no_init", str(script)], folder, "antenna.log"))
+
+
+def antenna_counts(text):
+    """Net and pin violations from the report of check_antennas."""
     nets = number(r"Found (\d+) net violations", text, "antenna net count")
     pins = number(r"Found (\d+) pin violations", text, "antenna pin count")
     return int(nets), int(pins)

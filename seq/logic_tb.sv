@@ -11,110 +11,96 @@ module logic_tb;
     logic       zc;
     logic       low;
     logic       ready;
-    logic [2:0] control;
-    logic       arm, active, pen;
+    logic       done;
+    logic       tail;
+    logic [8:0] control;
 
-    int checks   = 0;
-    int failures = 0;
-
-    gc_seq dut (.sense({ready, low, zc}), .control(control));
-    assign {pen, active, arm} = control;
+    gc_seq       dut   (.sense({ready, low, zc, done, tail}), .control(control));
+    gc_seq_rules rules (.sense({ready, low, zc, done, tail}), .control(control));
 
     // ------------------------------------------------------------------------
-    // Expected behaviour, stated as rules on whole loop cycles
+    // One loop cycle
     // ------------------------------------------------------------------------
-    int  rises_since_ready;
-    int  cycles_since_arm;
-    bit  was_active;
-    bit  low_at_rise;
-
-    task automatic expect_that(input bit condition, input string rule);
-        checks++;
-        if (!condition) begin
-            failures++;
-            $display("failure at %0t ns: %s (arm %b, active %b, pen %b)", $time, rule, arm, active, pen);
-        end
-    endtask
-
-    task automatic check_cycle();
-        expect_that(pen == active, "pen follows active");
-        expect_that(!$isunknown(control), "outputs known");
-        if (!ready) begin
-            expect_that(control == 3'b000, "all outputs low while ready is low");
-            return;
-        end
-        if (!was_active && active) begin
-            expect_that(rises_since_ready >= 8, "active only after 8 guarded rises");
-            expect_that(!low_at_rise, "active set at a rise with low clear");
-        end
-        if (was_active)
-            expect_that(active, "active holds until ready falls");
-        if (!was_active) begin
-            expect_that(!arm, "no release while guarded");
-            expect_that(!active || rises_since_ready >= 8, "guarded start held");
-        end
-        if (arm) begin
-            expect_that(low_at_rise, "arm only with low sampled at the rise");
-            expect_that(cycles_since_arm >= 3, "two hold cycles between releases");
-        end
-        if (was_active && low_at_rise && cycles_since_arm >= 3)
-            expect_that(arm, "release at the first allowed cycle while low");
-    endtask
-
-    // ------------------------------------------------------------------------
-    // One loop cycle: low settles, zc rises, outputs are checked after 20 ns
-    // ------------------------------------------------------------------------
-    task automatic cycle(input bit next_low);
+    // low settles 10 ns before the zc rise. done and tail change 3 ns after
+    // the zc fall, as the capture flip-flops of gc_drvp would.
+    task automatic cycle(input bit next_low, input bit next_done, input bit next_tail);
         low = next_low;
-        #(PERIOD / 2 - 10.0);
-        was_active  = active;
-        low_at_rise = low;
-        zc = 1'b1;
-        #20.0;
-        if (ready)
-            rises_since_ready++;
-        check_cycle();
-        cycles_since_arm = arm ? 1 : cycles_since_arm + 1;
-        #(PERIOD / 2 - 20.0) zc = 1'b0;
-        #10.0;
+        #10.0 zc = 1'b1;
+        #(PERIOD / 2) zc = 1'b0;
+        #3.0 {done, tail} = {next_done, next_done & next_tail};
+        #(PERIOD / 2 - 13.0);
     endtask
 
-    task automatic reset_pulse();
+    task automatic reset_pulse(input real width);
         ready = 1'b0;
-        #30.0 check_cycle();
-        ready = 1'b1;
-        rises_since_ready = 0;
-        cycles_since_arm  = 3;
+        #(width) ready = 1'b1;
     endtask
 
     int seed = 11;
 
+    function automatic bit chance(int percent);
+        return $urandom(seed) % 100 < percent;
+    endfunction
+
     initial begin
-        #1 {ready, low, zc} = 3'b000;
-        rises_since_ready = 0;
-        cycles_since_arm  = 3;
-        #20 check_cycle();
+        {ready, low, zc, done, tail} = 5'b00000;
+        #20;
 
         // Held in reset while the loop runs
-        repeat (5) cycle(1'b1);
+        repeat (5) cycle(1'b1, 1'b1, 1'b0);
 
-        // Guarded start with VOUT below and then above its threshold
-        reset_pulse();
-        repeat (12) cycle(1'b1);
-        repeat (3) cycle(1'b0);
+        // Guarded start: the trim climbs, then VOUT reaches its threshold
+        reset_pulse(30.0);
+        repeat (12) cycle(1'b1, 1'b1, 1'b0);
+        repeat (3) cycle(1'b0, 1'b1, 1'b1);
 
-        // Regulation: low held, low random, low sparse
-        repeat (30) cycle(1'b1);
-        repeat (200) cycle($urandom(seed) % 2 == 0);
-        repeat (100) cycle($urandom(seed) % 5 == 0);
+        // Low held: three-cycle spacing, then the relaxed spacing
+        repeat (60) cycle(1'b1, 1'b1, chance(50));
 
-        // Reset in the middle of regulation, then a start with low clear
-        reset_pulse();
-        repeat (10) cycle(1'b0);
-        repeat (100) cycle($urandom(seed) % 3 != 0);
+        // One rise with low clear returns to three cycles
+        cycle(1'b0, 1'b0, 1'b0);
+        repeat (40) cycle(1'b1, 1'b1, chance(50));
 
-        $display("checks = %0d", checks);
-        $display("failures = %0d", failures);
+        // Low clear just before the relaxed spacing would engage
+        cycle(1'b0, 1'b1, 1'b0);
+        repeat (23) cycle(1'b1, 1'b1, 1'b0);
+        cycle(1'b0, 1'b1, 1'b0);
+        repeat (30) cycle(1'b1, 1'b0, 1'b0);
+
+        // Trim against both ends
+        repeat (40) cycle(chance(60), 1'b1, 1'b0);
+        repeat (75) cycle(chance(60), 1'b1, 1'b1);
+        repeat (10) cycle(chance(60), chance(50), 1'b0);
+
+        // Regulation with random low, done and tail
+        repeat (300) cycle(chance(50), chance(80), chance(50));
+        repeat (200) cycle(chance(20), chance(80), chance(50));
+        repeat (200) cycle(chance(90), chance(80), chance(50));
+
+        // Reset in the middle of a zc-high phase
+        low = 1'b1;
+        #10.0 zc = 1'b1;
+        #20.0 ready = 1'b0;
+        #20.0 ready = 1'b1;
+        #(PERIOD / 2 - 40.0) zc = 1'b0;
+        #(PERIOD / 2 - 10.0);
+
+        // Guarded start with the trim at its top, so ACTIVE_STEPS saturates
+        repeat (40) cycle(1'b1, 1'b1, 1'b0);
+        repeat (5) cycle(1'b0, 1'b0, 1'b0);
+        repeat (100) cycle(chance(70), chance(80), chance(50));
+
+        // Guarded start with the trim at its bottom
+        reset_pulse(100.0);
+        repeat (40) cycle(1'b1, 1'b1, 1'b1);
+        repeat (5) cycle(1'b0, 1'b1, 1'b1);
+        repeat (100) cycle(chance(70), chance(80), chance(50));
+
+        // Start with low already clear, then random runs
+        reset_pulse(50.0);
+        repeat (10) cycle(1'b0, 1'b0, 1'b0);
+        repeat (400) cycle(chance(75), chance(80), chance(50));
+
         $finish;
     end
 

@@ -74,3 +74,40 @@ def releases(openings, cycles=12, early_gp_off=2.5e-9, extra_pulse=False, active
         "low": np.zeros_like(time),
     }
     return signals, truth
+
+
+def run(guarded=21, release_cycles=(26, 29, 32, 35, 38, 41, 44, 47, 50), cycles=54,
+        low_rises=(5.3e-6, 6.3e-6, 7.3e-6), tail_cycles=()):
+    """A whole regulate run: guarded turn-offs, then active releases.
+
+    Each of the first guarded cycles holds one rectifier turn-off, active rises
+    half a cycle after them, and the trim code during cycle n is n. tail is
+    high through cycle n for each n in tail_cycles, so a release in cycle n - 1
+    reads it at the next zc rise. The supply currents are 10 uA into VDD12,
+    20 uA into VCTL and 5 uA into VXS.
+    """
+    active_at = (guarded + 0.5) * PERIOD
+    openings = {cycle: 0.0 for cycle in range(guarded)}
+    openings.update({cycle: 0.0 for cycle in release_cycles})
+    signals, truth = releases(openings, cycles=cycles, active_at=active_at)
+    time = signals["time"]
+    ones = np.ones_like(time)
+    cycle_index = np.floor(time / PERIOD).astype(int)
+
+    for bit in range(6):
+        signals[f"trim{bit}"] = 1.2 * ((cycle_index % 64) >> bit & 1)
+    signals["zc"] = 1.2 * (signals["loop"] > 0)
+    half_index = np.floor(time / PERIOD + 0.5).astype(int)
+    signals["tail"] = 1.2 * np.isin(half_index, list(tail_cycles))
+    low = np.zeros_like(time)
+    for rise in low_rises:
+        low += edge(time, rise, False) - edge(time, rise + 0.5e-6, False)
+    signals["low"] = 1.2 * low
+    signals["replica"] = signals["vx"].copy()
+    signals["term"] = 5.0 * signals["loop"]
+    signals["load"] = 0.012 * ones
+    signals["i_vdd12"] = 10e-6 * ones
+    signals["i_vctl"] = 20e-6 * ones
+    signals["i_vxs"] = 5e-6 * ones
+    signals["i_vdrv"] = 1e-3 * ones
+    return signals, truth

@@ -4,7 +4,7 @@
 
 import pytest
 
-from seq import flow, icarus
+from seq import flow, icarus, logic
 
 
 def test_figure_read_from_testbench_output():
@@ -45,3 +45,33 @@ def test_routing_violations_counted(tmp_path):
 def test_routing_report_missing_fails(tmp_path):
     with pytest.raises(OSError):
         flow.routing_violations(tmp_path)
+
+
+def test_antenna_counts_in_order():
+    report = "[INFO ANT-0002] Found 3 net violations.\n[INFO ANT-0001] Found 5 pin violations.\n"
+    assert flow.antenna_counts(report) == (3, 5)
+    swapped = "[INFO ANT-0001] Found 0 pin violations.\n[INFO ANT-0002] Found 12 net violations.\n"
+    assert flow.antenna_counts(swapped) == (12, 0)
+
+
+def test_antenna_report_missing_a_count_fails():
+    with pytest.raises(flow.FlowError):
+        flow.antenna_counts("[INFO ANT-0002] Found 3 net violations.\n")
+    with pytest.raises(flow.FlowError):
+        flow.antenna_counts("Found many pin violations.\nFound 2 net violations.\n")
+
+
+def test_logic_summary_sums_every_run():
+    runs = {"rtl": {"checks": 10203, "failures": 0}, "netlist": {"checks": 10203, "failures": 2},
+            "model_3.0_12ma_k0.15": {"checks": 2397, "failures": 1}}
+    lines = logic.summary(runs)
+    assert "checks = 22803" in lines
+    assert "failures = 3" in lines
+    assert "netlist_failures = 2" in lines
+
+
+def test_logic_run_without_checks_fails():
+    with pytest.raises(icarus.SimulationError):
+        logic.summary({"rtl": {"checks": 12, "failures": 0}, "model": {"checks": 0, "failures": 0}})
+    with pytest.raises(icarus.SimulationError):
+        logic.summary({})

@@ -82,7 +82,7 @@ reason in `signoff/pending`.
 | as rectifier_off_chain, fixed-seed mismatch samples | at least -8, at most 3 | -9.582 | ns | tt vset=3.0 sample 6 | -9.582 | 0.181 | missed on the schematic |
 
 The whole circuit regulates at every corner in both ranges. The rectifier
-turns off 0.18 ns late in one release at ss_cold and 2.0 V, the first after
+turns off 3.18 ns after its current zero, 0.18 ns past the +3 ns limit, in one release at ss_cold and 2.0 V, the first after
 the sequencer goes active, and the mismatch samples miss the turn-off window
 by up to 9 ns, because the offset of gc_zcdp is about 9 mV against its
 25 mV trip. The switch opening now holds in every mismatch sample. The model
