@@ -438,3 +438,14 @@ The planted fault drvp_tail_unblanked sets the tail latch on the bounce
 (drvp bench at tt on a patched copy), and zcdp_trim_reversed makes the model
 stop at its trim read, since the trip falls with the code (model bench at tt
 on a patched copy). signoff run has not yet run either fault.
+
+The own regulate run at ss_cold, 2.0 V, k 0.07, where the untrimmed design
+turned off +3.1 to +4.8 ns late, gave 10 guarded turn-offs before active, so
+its post stopped at the rule of 20 (failures 7.7). Read with that rule left
+out, every release turns off between -6.96 and -2.23 ns, the first after
+active at -2.23 ns, with a VOUT error of 0.064% and a ripple of 25.5 mV over
+six whole regulation cycles. The run took 91 minutes of one core here.
+
+The own run at ff_cold, 3.0 V, k 0.15 gave no figure: its operating point
+failed and the preset was lost (failures 7.8). The run at tt, 3.0 V, k 0.1
+was still running when this section was written.

@@ -507,3 +507,31 @@ installed: no ramp was run, and its current of about 11 uA is over the
 passes 1.08 V, which does not meet the 2 us of architecture section 6.6 on
 slow ramps. Next: an 11-unit divider (about 1.106 V), the four ramps on the
 bias bench, then installation.
+
+7.7 Guarded turn-offs at 2.0 V and k 0.07
+-----------------------------------------
+
+The regulate run at ss_cold, 2.0 V, k 0.07 started VOUT at 1.80 V. VOUT rose
+0.13 V/us in the guarded state and the sequencer went active at 3.85 us after
+10 guarded turn-offs, so the regulate post stopped at its rule of 20 and gave
+no figure (signoff sim, build/lead/s2). The same waveform read with that rule
+left out (a scratch call of the measure) turns every one of its 22 releases
+off between -6.96 and -2.23 ns, with the code at 45 to 51, a VOUT error of
+0.064% and a ripple of 25.5 mV. The model's start from 1.55 V gives only 16
+to 19 guarded turn-offs at 2.0 V and k 0.07 at tt, so a real start in that
+range does not reach 20. Next: start the 2.0 V runs from the ready level and
+set the count rule to what a real start-up gives.
+
+7.8 Preset operating point at ff_cold
+-------------------------------------
+
+The regulate run at ff_cold, 3.0 V, k 0.15 presets VOUT to 2.38 V. Its
+operating point failed through gmin and source stepping, ngspice fell back
+to a transient operating point that did not hold the preset, and VOUT
+started at 0.31 V. With VOUT that low, the rectifier rose only to 0.75 V in
+26 us and the sequencer never went active, which the regulate post reported
+as an error (signoff sim, build/lead/s2). The runs at tt and ss_cold solved
+the same preset. Next: find the node that stops the operating point at
+ff_cold (the log names rppd and rhigh terminals past their vmax in gc_zcdn,
+gc_drvp and gc_zcdp), and make the bench fail, not fall back, when the
+preset is lost.
