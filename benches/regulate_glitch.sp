@@ -18,17 +18,12 @@ vsup   sup   0     pwl(0 0 1u {vdd})
 rsup   sup   vdd12 1
 csup   vdd12 0     100n
 
-.ic v(vout)={vstart}
-* The divider settles in microseconds after a range change, so it is
-* preset to its own range, as after a real start-up.
-.ic v(xdut.vfb)={vset > 2.5 ? vstart/3 : vstart/2}
-.ic v(xdut.xvdiv.top)={vset > 2.5 ? 2*vstart/3 : 3*vstart/4}
-.ic v(xdut.xvdiv.bot)={vset > 2.5 ? 0 : vstart/4}
+.include benches/preset.inc
 .option method=gear reltol=1e-4
 
 .control
 set num_threads=1
-save v(vout) v(vx) v(term) v(vdd12) v(xdut.gn) v(xdut.gp) v(xdut.low) v(xdut.active)
+save v(vout) v(pre) v(vx) v(term) v(vdd12) v(xdut.gn) v(xdut.gp) v(xdut.low) v(xdut.active)
 + v(xdut.zc) v(xdut.tail) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3)
 + v(xdut.trim4) v(xdut.trim5) v(xdut.xzcdp.xr)
 + i(vil) i(vmout) i(vmload) i(vm12) i(vmctl) i(vmxs) i(vmdrv) v(vxsg) v(vxsm)

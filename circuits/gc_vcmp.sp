@@ -19,12 +19,15 @@ xmpd  vpc  vpc  VDD12 VDD12 sg13_lv_pmos w=0.5u l=4u  $ cascode gate below VDD12
 * ----------------------------------------------------------------------------
 * An NMOS pair at 1.0 V leaves no room for a PMOS load on a 1.14 V rail,
 * so the drains fold at f1 and f2, about 0.15 V below VDD12.
+* VFB sits at 1.5 V for up to 1 ms after RANGE falls, above the lv oxide
+* rating, so the pair is hv. Its area is set for the offset of the hv
+* threshold mismatch.
 
 xmnt  tail vnb  VSS   VSS   sg13_lv_nmos w=2u  l=4u ng=2 $ 1.1 uA, two units
-xmn1  f1   VFB  tail  VSS   sg13_lv_nmos w=10u l=2u   $ weak inversion, offset
-xmn2  f2   VREF tail  VSS   sg13_lv_nmos w=10u l=2u
-xmpf1 f1   IB   VDD12 VDD12 sg13_lv_pmos w=2u  l=2u   $ 1.1 uA
-xmpf2 f2   IB   VDD12 VDD12 sg13_lv_pmos w=2u  l=2u
+xmn1  f1   VFB  tail  VSS   sg13_hv_nmos w=16u l=4u   $ weak inversion, offset
+xmn2  f2   VREF tail  VSS   sg13_hv_nmos w=16u l=4u
+xmpf1 f1   IB   VDD12 VDD12 sg13_lv_pmos w=4u  l=4u   $ 1.1 uA, area for offset
+xmpf2 f2   IB   VDD12 VDD12 sg13_lv_pmos w=4u  l=4u
 xmpc1 d1   vpc  f1    VDD12 sg13_lv_pmos w=4u  l=0.5u
 xmpc2 d2   vpc  f2    VDD12 sg13_lv_pmos w=4u  l=0.5u
 xmn3  d1   d1   VSS   VSS   sg13_lv_nmos w=2u  l=2u
@@ -33,16 +36,19 @@ xmn4  d2   d2   VSS   VSS   sg13_lv_nmos w=2u  l=2u
 * ----------------------------------------------------------------------------
 * Hysteresis
 * ----------------------------------------------------------------------------
-* A sink of about 8% of the tail is steered onto the fold node that holds
+* A sink of about 5% of the tail is steered onto the fold node that holds
 * the present state. Each threshold then sits I_h*n*Ut/(I_t/2) from VREF,
 * set by a ratio of two vnb mirrors and free of the fold-to-tail balance.
 
-xmnh1 hys  vnb  h1    VSS   sg13_lv_nmos w=1u l=4u   $ six units in series
+xmnh1 hys  vnb  h1    VSS   sg13_lv_nmos w=1u l=4u   $ nine units in series
 xmnh2 h1   vnb  h2    VSS   sg13_lv_nmos w=1u l=4u
 xmnh3 h2   vnb  h3    VSS   sg13_lv_nmos w=1u l=4u
 xmnh4 h3   vnb  h4    VSS   sg13_lv_nmos w=1u l=4u
 xmnh5 h4   vnb  h5    VSS   sg13_lv_nmos w=1u l=4u
-xmnh6 h5   vnb  VSS   VSS   sg13_lv_nmos w=1u l=4u
+xmnh6 h5   vnb  h6    VSS   sg13_lv_nmos w=1u l=4u
+xmnh7 h6   vnb  h7    VSS   sg13_lv_nmos w=1u l=4u
+xmnh8 h7   vnb  h8    VSS   sg13_lv_nmos w=1u l=4u
+xmnh9 h8   vnb  VSS   VSS   sg13_lv_nmos w=1u l=4u
 xmh1  f1   o9   hys   VSS   sg13_lv_nmos w=0.5u  l=0.13u
 xmh2  f2   LOW  hys   VSS   sg13_lv_nmos w=0.5u  l=0.13u
 

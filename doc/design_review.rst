@@ -292,16 +292,27 @@ learning, relaxed spacing and the READY level).
      - READY only above 1.08 V of VDD12 at every corner, for any ramp.
      - bias bench with 1 us, 10 us, 100 us and 1 ms ramps printing VDD12 at
        ready, and an own row at 1.08 V.
-     - Open. gc_bias has its VREF port. A comparator against VREF tripped
-       at 1.111 to 1.121 V in DC sweeps (failures 7.6); it is not
-       installed, and the ramps and the row are not built.
+     - Built. A 9:1 rhigh divider of VDD12 on an hv NMOS pair against VREF
+       holds the READY latch in reset below about 1.11 V, for about 2.9 uA
+       at tt. VDD12 at the READY rise is 1.112 to 1.113 V over the four
+       corners and 1.108 to 1.118 V in eight samples at tt (bias bench,
+       least of the four ramps; own row ready_level). On slow ramps READY
+       follows the crossing of the trip, not of 1.08 V: on the 1 ms ramp
+       VDD12 takes about 29 us from 1.08 V to the trip, so the plan's
+       "within 2 us of 1.08 V" holds only for ramps of about 100 us and
+       faster.
    * - 16
      - After RANGE falls from 3.0 to 2.0 V, vfb is 1.5 V on the lv inputs
        of gc_vcmp for 83 us to 1 ms.
      - moderate
      - gc_vcmp inputs safe at 1.5 V.
      - vcmp bench at vfb = 1.5 V.
-     - Open, not built.
+     - Built. The input pair of gc_vcmp is hv NMOS (16 um by 4 um). With
+       VFB held at 1.5 V LOW reads 0 and no lv device touches VFB; the lv
+       tail sees at most 0.69 V (vcmp bench at tt, ss_cold and ff_cold).
+       The offset in eight samples at tt grew from 4.92 to 6.86 mV, because
+       the hv pair has less gm for the mismatch of the fold behind it
+       (budget_vcmp_offset). The whole-circuit RANGE step is not run.
 
 6 Review of the architecture change
 ===================================
@@ -449,3 +460,92 @@ six whole regulation cycles. The run took 91 minutes of one core here.
 The own run at ff_cold, 3.0 V, k 0.15 gave no figure: its operating point
 failed and the preset was lost (failures 7.8). The run at tt, 3.0 V, k 0.1
 was still running when this section was written.
+
+8 Length of the guarded start
+=============================
+
+The plan held the guarded state for 8 zc rises and until VOUT first reached
+its threshold, and relied on the start-up to give at least 20 rectifier
+turn-offs before active, enough for the 16 steps from the middle code to
+either end and a few to settle. A start in the 2.0 V range does not give
+them. The guarded state runs from VOUT = 1.5 V, where VDD12 and ready come
+up, and the model at tt counts only 16 to 19 turn-offs up to the lower
+threshold at 2.0 V and k 0.07. With an offset near either end of the code,
+the first release would then come with the code still moving.
+
+gc_seq now counts the guarded cycles that end in a rectifier turn-off (done
+set at the zc rise, the same event that steps the code) and sets active at
+the first zc rise with low clear once it has counted 20 of them. It also
+sets active after 63 guarded zc rises with low set, so that a turn-off report
+that never comes cannot hold the guarded state for ever. Both counts
+saturate and are cleared by ready. While low is clear in the guarded state
+the switch is held closed at the zc fall and the rectifier does not conduct,
+so the count advances only while VOUT is below its lower threshold, and the
+guarded state regulates VOUT by low in the meantime.
+
+A start that reaches the threshold with fewer than 20 turn-offs stays
+guarded for some regulation cycles more. At 12 mA the bursts of guarded
+regulation add about one turn-off a microsecond, so the missing turn-offs
+take up to about 20 us; at 1 mA they take about 100 to 230 us, and after a
+ready glitch up to about 1 ms. VOUT stays regulated throughout, and the
+300 us start-up limit is on VOUT, not on active. The regulate bench keeps its
+start far enough below the lower threshold that the count is reached while
+VOUT rises wherever the 1.55 V floor allows, and its check of at least 20
+turn-offs before active stays as a check of the sequencer.
+
+The change was read by one more reviewer with no part in it, given only the
+specification, the plan and the text above, who worked cases with a
+behavioural loop integration (ideal switching, no trim, no corners) and ran
+no transistor simulation. Its findings and what was done are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 24 20 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - 21
+     - If done never reaches gc_seq, the guarded state never ends; VOUT
+       stays regulated but every cycle loses the switch body-diode drop,
+       about 8.4 mW at 12 mA, and the efficiency falls to about 67 to 71%.
+     - moderate
+     - A second exit after 63 guarded zc rises with low set.
+     - logic bench case with done held low after ready (guard_limits).
+     - Built; the logic bench passes with the case (signoff sim logic).
+   * - 22
+     - A start just below the threshold adds 9 to 21 us of guarded
+       regulation at 12 mA before active, which lengthens every run.
+     - moderate
+     - Keep the bench start about 20 turn-offs below the lower threshold.
+     - regulate prints the guarded turn-offs and the time of active.
+     - The bench keeps its start (section 7); at 2.0 V the 1.55 V floor
+       leaves a few turn-offs to the guarded regulation.
+   * - 23
+     - The durations first given here were too short (at 12 mA up to about
+       20 us, at 1 mA 92 to 231 us, after a ready glitch up to about 1 ms).
+     - minor
+     - Figures corrected above; measurement windows open at active, and a
+       run that never reaches active fails.
+     - regulate and startup posts fail without active; the model grid's
+       1 mA points print the time of active.
+     - Done in the text; the posts already fail without active.
+   * - 24
+     - The first cycle of a guarded burst opens the switch at a random
+       phase, and a rectifier pulse very near the zero can set tail and
+       step the code the wrong way (about 12% of bursts, one step is about
+       0.6 ns).
+     - minor
+     - None yet; the model shows whether it matters.
+     - model_first_off over the grid, which includes 1 mA at k 0.07 in both
+       ranges.
+     - Open until the model corners are run.
+   * - 25
+     - A wrapping turn-off counter would lose the count after 32.
+     - minor
+     - The counters saturate.
+     - logic bench: guarded starts of 40 turn-offs before low clears.
+     - Built.

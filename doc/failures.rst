@@ -211,6 +211,21 @@ stage a gain of only about 2, so the mismatch of the second-stage mirror
 reaches the input almost undivided. A higher-gain first stage is the next
 step. The mean VOUT rows have 1.7% of margin for it.
 
+3.5 VOUT comparator input at 1.5 V
+----------------------------------
+
+After RANGE falls from 3.0 V to 2.0 V, VFB sits at 1.5 V for up to 1 ms, above
+the lv oxide rating on the input pair of gc_vcmp. The pair was changed to hv
+NMOS of about the same threshold mismatch (16 um by 4 um), and the fold
+sources were doubled in area. With VFB at 1.5 V LOW now reads 0 and no lv
+device sees more than 0.69 V (vcmp bench, tt, ss_cold, ff_cold), but the
+offset in eight samples at tt rose from 4.92 to 6.86 mV: the hv pair has a
+larger slope factor and less gm, so the mismatch of the fold diodes and the
+mirror behind it counts about 1.6 times more at the input. Larger fold and
+mirror devices took the delay to 49 ns at tt against 40 ns. A clamp on VFB
+would have to leak under about 0.15 nA at 1.0 V and was not tried. Next: a
+degenerated fold, or more fold current within the 5 uA budget.
+
 4 Whole circuit
 ===============
 
@@ -519,8 +534,9 @@ left out (a scratch call of the measure) turns every one of its 22 releases
 off between -6.96 and -2.23 ns, with the code at 45 to 51, a VOUT error of
 0.064% and a ripple of 25.5 mV. The model's start from 1.55 V gives only 16
 to 19 guarded turn-offs at 2.0 V and k 0.07 at tt, so a real start in that
-range does not reach 20. Next: start the 2.0 V runs from the ready level and
-set the count rule to what a real start-up gives.
+range does not reach 20. The count rule was kept, since the trim needs those
+steps, and the sequencer now counts guarded turn-offs rather than zc rises
+before it sets active (design review, section 8).
 
 7.8 Preset operating point at ff_cold
 -------------------------------------
@@ -535,3 +551,82 @@ the same preset. Next: find the node that stops the operating point at
 ff_cold (the log names rppd and rhigh terminals past their vmax in gc_zcdn,
 gc_drvp and gc_zcdp), and make the bench fail, not fall back, when the
 preset is lost.
+
+7.9 Preset lost at every corner
+-------------------------------
+
+The fallback of 7.8 was not confined to ff_cold. A 3 us cut of the regulate
+deck at tt, 3.0 V also failed its operating point through gmin and source
+stepping, and the transient operating point started VOUT at 0.27 V instead
+of the 2.59 V preset. The same circuit with VOUT forced by a source converged
+by source stepping, and every block on its own converged at VCTL = 2.38 V
+with VDD12 at 0 V or 1.2 V, so the .ic constraint was what the solver could
+not hold. A switch in place of the .ic failed the same way, since source
+stepping ramps the switch's control with every other source and opens it.
+The preset is now a 10 mOhm conductance to a vstart source, written as a
+function of time that fades to zero over the first nanosecond
+(benches/preset.inc). With it VOUT starts at 2.5919 V at tt whether the
+operating point converges or falls back to the transient one, and the
+divider settles to VOUT inside the operating point, so its .ic lines are
+gone (3 us cuts of the deck, build/prof).
+
+7.10 Whole-circuit simulation time on this design
+-------------------------------------------------
+
+A 3 us cut of the regulate deck at tt, 3.0 V (2 us of loop activity) took
+393 s of one core, against 100 s for a cut of the landed deck with the same
+2 us of activity on the same machine (ngspice by hand, build/prof). The
+design has 2458 circuit equations against 1633, and 105,000 transient
+iterations against 53,000, because the guarded start rectifies on every
+cycle. Evaluation of the PSP model takes about three quarters of the time
+(perf), and the time points gather at the VX edges, about 450 in each 5 ns
+around an edge against 10 between them. A run of CI on the previous commit
+did not get past the demo's single regulate run within its 120 minutes; that
+run also started from the lost preset of 7.9.
+
+Each solver setting below was tried on the same cut:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Time
+     - Result
+   * - as before (reltol 1e-4, trtol 1 with XSPICE, chgtol 1e-14)
+     - 393 s
+     - reference
+   * - reltol 1e-3
+     - 202 s
+     - stopped with a time step too small at 10.56 us in the whole 26 us run
+   * - trtol 7 (xtrtol), or trtol 7 with itl4 40
+     - 178 s
+     - stopped at 2.369 us, as gc_zcdn switched
+   * - trtol 3
+     - 314 s
+     - completed
+   * - maximum step 1 ns
+     - 386 s
+     - completed
+   * - chgtol 1e-13
+     - 264 s
+     - completed
+   * - chgtol 1e-12
+     - 206 s
+     - completed; every zc, gn, gp and VX edge within 80 ps of the
+       reference, VOUT at the end within 16 uV, output charge within 0.02%
+   * - chgtol 1e-11
+     - 90 s
+     - stopped at 1.779 us
+
+chgtol 1e-12 was then set in the whole-circuit decks, and every regulate run
+of the next signoff run stopped with a time step too small between 1.4 and
+5.0 us, at every corner and in the samples ('trouble with node r2a', the
+coil node, as in 4.10; the 3 us cut had ended just before the first stop at
+3.758 us). The same stop came with the earlier gc_bias and gc_vcmp, so the
+setting, not the new blocks, caused it, and the decks went back to the
+default charge tolerance. No setting tried both completes and saves time,
+so the budget of 4 minutes of one core for 20 us on the developer machine is
+still not met. The model's deck of gc_vdiv with gc_vcmp, which has no coil,
+stopped at the default tolerance at tt once the new gc_bias and gc_vcmp were
+in together, and completes at chgtol 1e-12, 1e-13 or abstol 1e-10; it keeps
+chgtol 1e-12.

@@ -33,6 +33,9 @@ OXIDE_RATING = 3.3
 # middle code to either end, and some to settle)
 GUARDED_TURNOFFS = 20
 
+# VOUT at the first time point against its preset (fraction)
+PRESET_TOLERANCE = 0.01
+
 # Regulation cycles that the window must hold
 WINDOW_CYCLES = 2
 
@@ -42,6 +45,7 @@ ACTIVE_SETTLE = 2e-6
 SIGNALS = {
     "time": "time",
     "vout": "v(vout)",
+    "preset": "v(pre)",
     "vx": "v(vx)",
     "term": "v(term)",
     "vdd12": "v(vdd12)",
@@ -281,7 +285,15 @@ RELEASE_ORDER = (
 )
 
 
+def check_preset(signals):
+    """VOUT must start at its preset, or the run is a different start-up."""
+    start, preset = float(signals["vout"][0]), float(signals["preset"][0])
+    if abs(start - preset) > PRESET_TOLERANCE * preset:
+        raise MeasureError(f"VOUT started at {start:.4g} V, not at its preset {preset:.4g} V")
+
+
 def analyse(signals, vset):
+    check_preset(signals)
     t_active = active_start(signals)
     if t_active is None:
         raise MeasureError("the sequencer never reached the active state")

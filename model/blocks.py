@@ -539,7 +539,9 @@ xllow  nlow  low   vdd12 0 sg13g2_buf_1
 clow   low   0 10f
 
 .csparam rail = {vdd}
-.option method=gear reltol=1e-4
+* At the default charge tolerance this deck stopped with a time step too
+* small at tt, at the LOW fall of the 2.0 V pass
+.option method=gear reltol=1e-4 chgtol=1e-12
 
 .control
 set num_threads=1

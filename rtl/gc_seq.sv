@@ -10,7 +10,8 @@ module gc_seq (
     output logic [8:0] control
 );
 
-    localparam int GUARD_CYCLES = 8;
+    localparam int GUARD_TURNOFFS = 20;
+    localparam int GUARD_LIMIT    = 63;
     localparam int HOLD_CYCLES  = 2;
     localparam int RELAX_AFTER  = 8;
     localparam int TRIM_MIDDLE  = 32;
@@ -23,7 +24,8 @@ module gc_seq (
     logic       arm;
     logic       active;
     logic [5:0] trim;
-    logic [2:0] guard_count;
+    logic [4:0] guard_count;
+    logic [5:0] guard_rises;
     logic [1:0] holds;
     logic [3:0] at_limit;
     logic       low_since_release;
@@ -51,7 +53,11 @@ module gc_seq (
     logic [6:0] raised;
     logic [5:0] trim_next;
 
-    assign activate  = !active && (guard_count == 3'(GUARD_CYCLES - 1)) && !low;
+    // The guard counts cycles that ended in a rectifier turn-off, so the
+    // trim has taken at least 20 steps before the first release. 63 rises
+    // with low set end the guard as well, should done never be reported.
+    assign activate  = !active && !low && (guard_count == 5'(GUARD_TURNOFFS) ||
+                                           guard_rises == 6'(GUARD_LIMIT));
     // A simulator that starts with ready low sees no falling edge and leaves
     // the register at zero, so the first rise after ready steps from the
     // middle code, as it does after the reset in silicon.
@@ -73,6 +79,7 @@ module gc_seq (
             active            <= 1'b0;
             trim              <= 6'(TRIM_MIDDLE);
             guard_count       <= '0;
+            guard_rises       <= '0;
             holds             <= 2'(HOLD_CYCLES);
             at_limit          <= '0;
             low_since_release <= 1'b0;
@@ -84,9 +91,11 @@ module gc_seq (
             pen  <= 1'b1;
             trim <= trim_next;
 
-            // Guarded start: 8 rises, then the first rise with low clear
-            if (guard_count != 3'(GUARD_CYCLES - 1))
-                guard_count <= guard_count + 3'd1;
+            // Guarded start: 20 turn-offs, then the first rise with low clear
+            if (done && guard_count != 5'(GUARD_TURNOFFS))
+                guard_count <= guard_count + 5'd1;
+            if (low && guard_rises != 6'(GUARD_LIMIT))
+                guard_rises <= guard_rises + 6'd1;
             if (activate)
                 active <= 1'b1;
 

@@ -10,7 +10,8 @@ module gc_seq_rules (
     input logic [8:0] control
 );
 
-    localparam int GUARD_CYCLES = 8;
+    localparam int GUARD_TURNOFFS = 20;
+    localparam int GUARD_LIMIT    = 63;
     localparam int HOLD_CYCLES  = 2;
     localparam int RELAX_AFTER  = 8;
     localparam int TRIM_MIDDLE  = 32;
@@ -32,6 +33,8 @@ module gc_seq_rules (
     int trim_floors    = 0;
     int trim_ceilings  = 0;
     int activations    = 0;
+    int guard_waits    = 0;
+    int guard_limits   = 0;
     int active_ceiling = 0;
     int releases       = 0;
     int relaxed_releases = 0;
@@ -45,6 +48,8 @@ module gc_seq_rules (
     logic       seen_pen, seen_active, seen_arm;
     logic [5:0] seen_trim;
     int         rises;
+    int         turnoffs;
+    int         low_rises;
     int         since_release;
     int         at_limit;
     bit         low_since_release;
@@ -68,6 +73,8 @@ module gc_seq_rules (
         seen_arm          = 1'b0;
         seen_trim         = 6'(TRIM_MIDDLE);
         rises             = 0;
+        turnoffs          = 0;
+        low_rises         = 0;
         since_release     = HOLD_CYCLES + 1;
         at_limit          = 0;
         low_since_release = 0;
@@ -135,15 +142,21 @@ module gc_seq_rules (
         expect_that(pen, "pen set from the first zc rise after ready");
 
         // Guarded start
-        activating = !seen_active && rises >= GUARD_CYCLES && !low_in;
+        activating = !seen_active && !low_in && (turnoffs >= GUARD_TURNOFFS || low_rises >= GUARD_LIMIT);
         if (seen_active)
             expect_that(active, "active holds until ready falls");
-        else if (rises < GUARD_CYCLES)
-            expect_that(!active, "active only after 8 guarded zc rises");
+        else if (turnoffs < GUARD_TURNOFFS && low_rises < GUARD_LIMIT) begin
+            expect_that(!active, "active only after 20 guarded turn-offs or 63 rises with low set");
+            if (!low_in)
+                guard_waits++;
+        end
         else if (low_in)
             expect_that(!active, "active only at a rise with low clear");
-        else
+        else begin
             expect_that(active, "active at the first rise with low clear after the guard");
+            if (turnoffs < GUARD_TURNOFFS)
+                guard_limits++;
+        end
 
         // Spacing
         holds_needed = relaxed ? 1 : HOLD_CYCLES;
@@ -196,6 +209,10 @@ module gc_seq_rules (
         end
 
         // History for the next cycle, from what was observed
+        if (done_in)
+            turnoffs++;
+        if (low_in)
+            low_rises++;
         since_release = arm ? 1 : since_release + 1;
         if (!low_in) begin
             if (relaxed)
@@ -228,6 +245,8 @@ module gc_seq_rules (
         $display("trim_floors = %0d", trim_floors);
         $display("trim_ceilings = %0d", trim_ceilings);
         $display("activations = %0d", activations);
+        $display("guard_waits = %0d", guard_waits);
+        $display("guard_limits = %0d", guard_limits);
         $display("active_ceiling = %0d", active_ceiling);
         $display("releases = %0d", releases);
         $display("relaxed_releases = %0d", relaxed_releases);

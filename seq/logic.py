@@ -16,7 +16,7 @@ PARAMETERS = icarus.ROOT / "tests" / "cases" / "model_parameters.json"
 TOTALS = ("checks", "failures")
 
 # Cases the Icarus testbench must reach; the model runs reach what the loop does
-COVERAGE = ("trim_ups", "trim_downs", "trim_floors", "trim_ceilings", "activations", "active_ceiling",
+COVERAGE = ("trim_ups", "trim_downs", "trim_floors", "trim_ceilings", "activations", "guard_waits", "guard_limits", "active_ceiling",
             "releases", "relaxed_releases", "relax_entries", "relax_exits", "resets_checked")
 
 # Model runs: the guarded start into regulation, with the relaxed spacing at
@@ -25,7 +25,7 @@ MODEL_RUNS = (
     {"vset": 3.0, "iload": 12e-3, "k": 0.15},
     {"vset": 2.0, "iload": 1e-3, "k": 0.07},
 )
-MODEL_STOP = 60e-6
+MODEL_STOP = 300e-6
 MODEL_TRACE = 50e-9
 
 

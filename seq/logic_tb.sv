@@ -49,9 +49,12 @@ module logic_tb;
         // Held in reset while the loop runs
         repeat (5) cycle(1'b1, 1'b1, 1'b0);
 
-        // Guarded start: the trim climbs, then VOUT reaches its threshold
+        // Guarded start: the trim climbs and VOUT reaches its threshold
+        // before 20 turn-offs, so the guarded state regulates until then
         reset_pulse(30.0);
         repeat (12) cycle(1'b1, 1'b1, 1'b0);
+        repeat (3) cycle(1'b0, 1'b0, 1'b0);
+        repeat (8) cycle(1'b1, 1'b1, 1'b0);
         repeat (3) cycle(1'b0, 1'b1, 1'b1);
 
         // Low held: three-cycle spacing, then the relaxed spacing
@@ -95,6 +98,13 @@ module logic_tb;
         repeat (40) cycle(1'b1, 1'b1, 1'b1);
         repeat (5) cycle(1'b0, 1'b1, 1'b1);
         repeat (100) cycle(chance(70), chance(80), chance(50));
+
+        // Start in which done is never reported: the limit of rises with
+        // low set ends the guard
+        reset_pulse(40.0);
+        repeat (70) cycle(1'b1, 1'b0, 1'b0);
+        repeat (3) cycle(1'b0, 1'b0, 1'b0);
+        repeat (30) cycle(chance(70), chance(80), chance(50));
 
         // Start with low already clear, then random runs
         reset_pulse(50.0);

@@ -105,6 +105,7 @@ def run(guarded=21, release_cycles=(26, 29, 32, 35, 38, 41, 44, 47, 50), cycles=
     signals["low"] = 1.2 * low
     signals["replica"] = signals["vx"].copy()
     signals["term"] = 5.0 * signals["loop"]
+    signals["preset"] = signals["vout"].copy()
     signals["load"] = 0.012 * ones
     signals["i_vdd12"] = 10e-6 * ones
     signals["i_vctl"] = 20e-6 * ones

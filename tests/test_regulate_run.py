@@ -60,6 +60,15 @@ def test_too_few_guarded_turn_offs_fail():
         regulate.analyse(signals, 3.0)
 
 
+def test_lost_preset_fails(whole_run):
+    signals, _ = whole_run
+    lost = dict(signals)
+    lost["vout"] = signals["vout"].copy()
+    lost["vout"][0] = 0.27
+    with pytest.raises(regulate.MeasureError, match="not at its preset"):
+        regulate.analyse(lost, 3.0)
+
+
 def test_window_without_two_cycles_fails(whole_run):
     signals, _ = whole_run
     short = dict(signals)

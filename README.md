@@ -10,11 +10,14 @@ node VX and ground. While the hv NMOS switch is closed the loop rings and its
 current builds over whole cycles to about 0.5 A peak. A quarter period after a
 detected rising current zero the switch opens at the current peak, VX flies up
 to VOUT, and the hv PMOS rectifier passes about 10 nC into VOUT before it turns
-off just ahead of its current zero. A hysteretic comparator on VOUT decides
+off just ahead of its current zero. The trip of the rectifier comparator is
+trimmed by a 6-bit code that the sequencer moves one step after every
+turn-off, so the turn-off stays a few ns ahead of the zero whatever the
+offset, corner, range or coupling. A hysteretic comparator on VOUT decides
 each cycle whether to release or hold, and the sequencer allows at most one
-release in three cycles so that the loop refills in between. Below 1.5 V the
-IP has no control rail and the body diodes of both power devices form a
-passive half-wave rectifier.
+release in three cycles so that the loop refills in between (one in two while
+VOUT stays below its threshold). Below 1.5 V the IP has no control rail and
+the body diodes of both power devices form a passive half-wave rectifier.
 
 ## 1 Block diagram
 
@@ -25,14 +28,15 @@ passive half-wave rectifier.
                      +-- gc_rectp (hv PMOS) -------------- VOUT --- 1 uF, load
                              ^ gp (VOUT .. 0)
        gc_drvn <- fire, zc, arm, active, low, ready      (supply VDRV)
-       gc_drvp <- pon, pen, zc, gn                       (supply VDRV)
+       gc_drvp <- pon, pen, zc, gn -> done, tail         (supply VDRV)
 
   VXS ------------> gc_zcdn -- zc --> gc_dly -- fire --> gc_drvn
-  VXS, VCTL ------> gc_zcdp -- pon -----------------------> gc_drvp
+  VXS, VCTL, gp --> gc_zcdp -- pon -----------------------> gc_drvp
+                       ^ trim[5:0]
   VCTL -> gc_vdiv -- vfb --> gc_vcmp (against VREF) -- low --+--> gc_drvn
-  VDD12 -> gc_bias -- bias currents to all blocks, ready ----+
+  VDD12, VREF -> gc_bias -- bias currents, ready ------------+
                                                              v
-                            zc, low, ready --> gc_seq --> arm, active, pen
+          zc, low, ready, done, tail --> gc_seq --> arm, active, pen, trim[5:0]
 ```
 
 ## 2 Results
@@ -148,18 +152,27 @@ passive rectifier would then drive VOUT far beyond its range.
 The states of the power stage are listed below. ready comes from gc_bias once
 its current is established and is the sequencer's only reset.
 
-| State   | Condition                    | Switch                                             | Rectifier                              |
-|---------|------------------------------|----------------------------------------------------|----------------------------------------|
-| passive | VDD12 absent or ready = 0    | open, body diode                                   | off, body diode                        |
-| guarded | ready = 1, active = 0        | open while low = 1 and zc = 1, closed at zc low     | off, body diode                        |
-| active  | active = 1                   | closed, opened by fire when armed, closed at zc low | on once per release, off at the pon fall |
+| State   | Condition                 | Switch                                              | Rectifier                                              |
+|---------|---------------------------|-----------------------------------------------------|--------------------------------------------------------|
+| passive | VDD12 absent or ready = 0 | open, body diode                                    | off, body diode                                        |
+| guarded | ready = 1, active = 0     | open while low = 1, closed at zc low otherwise      | on each cycle once VX passes VOUT, off at the pon fall |
+| active  | active = 1                | closed, opened by fire when armed, closed at zc low | on once per release, off at the pon fall               |
 
-gc_seq leaves the guarded state at the first zc rise with low = 0, once at
-least 8 zc rises have passed after ready. Releases in the active state bring
-at most about 20 mA, so the guarded state, which charges through the body
-diodes, carries VOUT up to its threshold during start-up. At each zc rise in
-the active state, arm takes the sampled low, but only after two hold cycles
-since the last release.
+pen is set at the first zc rise after ready, so the rectifier runs actively
+and the turn-off trim learns from the first guarded cycle. gc_seq counts the
+guarded cycles that end in a rectifier turn-off and sets active at the first
+zc rise with low = 0 once it has counted 20, which takes the code from its
+middle to either end of its range with room to settle. Setting active adds
+three steps to the code, because the loop current falls more slowly at the
+zero in a guarded cycle than in a release. In the active state arm takes the
+sampled low at each zc rise, but only after two hold cycles since the last
+release; after 8 releases in a row at that limit with low set, one hold
+cycle is enough until low falls.
+
+The code moves one step at the zc rise after every turn-off: down (a later
+turn-off) when gc_drvp saw pon rise again after the blanking time, up (an
+earlier one) when it did not. It dithers over two or three steps with the
+turn-off a few ns ahead of the current zero.
 
 ## 6 Real-number model
 
