@@ -8,10 +8,13 @@
 * every zc edge that the idle sense line gives. VOUT starts low enough that
 * the guarded state, which rectifies on every cycle, takes more than 20
 * turn-offs to reach the threshold, so the trim has settled before the
-* first release.
+* first release. The 2.0 V range starts at the 1.55 V floor, since a start
+* nearer its threshold left the guarded state waiting for turn-offs in
+* bursts of regulation (ss_cold: active at 10.5 us). The run is 32 us long
+* because a regulation cycle at ss_cold takes 7 to 8 us at 3.0 V.
 .param tx_start = 1u
 .param guard_drop = {1.4*k*vset}
-.param vstart     = {max(1.55, vset - guard_drop + iload*tx_start/1u)}
+.param vstart     = {vset > 2.5 ? max(1.55, vset - guard_drop + iload*tx_start/1u) : 1.55}
 .include benches/loop.inc
 .include circuits/gc_top.sp
 
@@ -30,7 +33,7 @@ save v(vout) v(pre) v(vx) v(term) v(vdd12) v(xdut.gn) v(xdut.gp) v(xdut.low) v(x
 + v(xdut.zc) v(xdut.tail) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3)
 + v(xdut.trim4) v(xdut.trim5) v(xdut.xzcdp.xr)
 + i(vil) i(vmout) i(vmload) i(vm12) i(vmctl) i(vmxs) i(vmdrv)
-tran 1n 26u 0 0.5n
+tran 1n 32u 0 0.5n
 write regulate.raw
 .endc
 .end

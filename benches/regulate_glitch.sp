@@ -5,7 +5,7 @@
 * guarded state trains the trim before the first release.
 .param tx_start = 1u
 .param guard_drop = {1.4*k*vset}
-.param vstart     = {max(1.55, vset - guard_drop + iload*tx_start/1u)}
+.param vstart     = {vset > 2.5 ? max(1.55, vset - guard_drop + iload*tx_start/1u) : 1.55}
 .include benches/loop.inc
 .include circuits/gc_top.sp
 
@@ -27,7 +27,7 @@ save v(vout) v(pre) v(vx) v(term) v(vdd12) v(xdut.gn) v(xdut.gp) v(xdut.low) v(x
 + v(xdut.zc) v(xdut.tail) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3)
 + v(xdut.trim4) v(xdut.trim5) v(xdut.xzcdp.xr)
 + i(vil) i(vmout) i(vmload) i(vm12) i(vmctl) i(vmxs) i(vmdrv) v(vxsg) v(vxsm)
-tran 1n 26u 0 0.5n
+tran 1n 32u 0 0.5n
 write regulate.raw
 
 * Glitches applied, and ZC rises against rising zeros of the loop current,

@@ -627,6 +627,63 @@ setting, not the new blocks, caused it, and the decks went back to the
 default charge tolerance. No setting tried both completes and saves time,
 so the budget of 4 minutes of one core for 20 us on the developer machine is
 still not met. The model's deck of gc_vdiv with gc_vcmp, which has no coil,
-stopped at the default tolerance at tt once the new gc_bias and gc_vcmp were
-in together, and completes at chgtol 1e-12, 1e-13 or abstol 1e-10; it keeps
-chgtol 1e-12.
+stopped with a time step too small at the LOW edges of its threshold sweep
+at tt and ss_cold once the new gc_bias and gc_vcmp were in together (either
+one alone ran). Its sweep had a 20 ns step limit; at 5 ns it completes at
+both corners at the default tolerances (ngspice by hand on the model's own
+deck, build/prof).
+
+7.11 Regulation window at ss_cold
+---------------------------------
+
+In the signoff run inside .ci/run on a clean clone of a3088c4 both ss_cold
+regulate runs held only one whole regulation cycle after active plus 2 us,
+so the post gave no figure. At 3.0 V a cycle takes 7 to 8 us there (LOW
+rises at 8.29, 16.44 and 23.34 us, active at 6.65 us). At 2.0 V the start at
+1.73 V reached the threshold with too few turn-offs, so the guarded state
+waited through two bursts of regulation and went active only at 10.5 us. The
+deck now starts the 2.0 V range at the 1.55 V floor and runs 32 us instead
+of 26 us. The corner runs have not been repeated with it.
+
+7.12 Trim settling ahead of the zero at 2.0 V (rectifier_off, attempt 4)
+------------------------------------------------------------------------
+
+With the trim, every release at 3.0 V and at ss_hot 2.0 V turns off inside
+the window, but the 2.0 V range settles 5.1 to 7.4 ns ahead of the zero at
+tt and 6.1 to 9.0 ns ahead at ff_cold, where -9.03 ns misses the -8 ns limit
+(same run as 7.11). The trim steps the code later only when gc_zcdp sees the
+body-diode tail after the turn-off, and at 2.0 V it sees the tail only at
+large leads (zcdp_tail bench, 7.4). Next: the bypass of the sense stack
+while GP is high, so that tail is seen from a lead of about 2 ns in both
+ranges.
+
+7.13 Operating point of one mismatch sample
+-------------------------------------------
+
+Mismatch sample 6 of the regulate runs at tt, 3.0 V failed its operating
+point through gmin and source stepping and then its transient operating
+point too, so it ran no transient (same run as 7.11). The other samples
+solved the same preset. Next: find the node that stops it, as in 7.8.
+
+7.14 Model runs stopped before active
+-------------------------------------
+
+The model ended a grid run after three LOW rises past 20 us, whether or not
+the sequencer was active. With the guard now counting 20 turn-offs, the run
+at 2.0 V, 1 mA and k 0.07 regulated in the guarded state and stopped at
+96 us with 19 turn-offs, before active (model bench, tt). The rises that end
+a run are now counted from 10 us after active, as the grid's measurement
+window is.
+
+7.15 Singular matrix in the model's sense deck at ss_hot
+--------------------------------------------------------
+
+With the READY level detector in gc_bias, the model's sense deck at ss_hot
+meets a singular matrix at the divider node xbias.lr3 while source stepping
+solves its operating point. Source stepping then completes, but the model
+takes any singular matrix in a block log as a failed run, so every model
+row has no figure at ss_hot (model bench, signoff sim on the work tree). The
+divider is ten rhigh units in series, and its inner nodes connect only to
+resistor terminals. Next: find which terminal of the rhigh model loses its
+conductance near zero bias, and give the chain fewer inner nodes or a
+defined level while VDD12 is low.

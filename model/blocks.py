@@ -539,9 +539,7 @@ xllow  nlow  low   vdd12 0 sg13g2_buf_1
 clow   low   0 10f
 
 .csparam rail = {vdd}
-* At the default charge tolerance this deck stopped with a time step too
-* small at tt, at the LOW fall of the 2.0 V pass
-.option method=gear reltol=1e-4 chgtol=1e-12
+.option method=gear reltol=1e-4
 
 .control
 set num_threads=1
@@ -556,7 +554,7 @@ foreach vs 3.0 2.0
   alterparam lo=0.99
   alterparam hi=1.01
   reset
-  tran 2n 50u 0 20n
+  tran 2n 50u 0 5n
   let half = rail/2
   meas tran t_lo when v(low)=half rise=1 from=20u
   meas tran t_hi when v(low)=half fall=1 from=35u

@@ -23,6 +23,10 @@ module gc_model;
     localparam real RESR      = 5e-3;
     localparam real RAIL_ON   = 1.5;
 
+    // Regulation cycles that end a run are counted from this long after
+    // active, as the grid's measurement window in model/run.py is
+    localparam real ACTIVE_SETTLE = 10e-6;
+
     // Fixed step in ps; the delays below are rounded to it
     localparam int  STEP_PS   = 50;
     localparam real H         = STEP_PS * 1e-12;
@@ -465,7 +469,7 @@ module gc_model;
                           e_coil, e_load, e_gate, e_control, e_switch, e_rectifier, e_diode);
                 next_trace = next_trace + trace_step;
             end
-            if (low && !low_old && t > t_measure) begin
+            if (low && !low_old && t > t_measure && t_active >= 0.0 && t > t_active + ACTIVE_SETTLE) begin
                 low_rises = low_rises + 1;
                 if (cycles > 0 && low_rises > cycles)
                     stop_time = t + 2.0 * trace_step;

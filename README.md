@@ -41,62 +41,36 @@ the body diodes of both power devices form a passive half-wave rectifier.
 
 ## 2 Results
 
-The table below is spec/table.md of `signoff run signoff/grabcurrent.toml`
-on the work tree of commit b222472 (2026-12-21); the CI run of `.ci/run` in a
-clean clone of df2bb6f gave the same table. Every analog block is on
-transistors, at the four corners tt, ss_hot (1.14 V, 85 C), ss_cold (1.14 V,
-0 C) and ff_cold (1.26 V, 0 C) and in eight fixed-seed mismatch samples at
-tt.
-gc_dly is simulated from its extracted layout and the other blocks as
-schematics with estimated wire loads, although signoff labels every row of
-this configuration "on the schematic". Every missed row is listed with its
-reason in `signoff/pending`.
+No complete sign-off table exists yet for this design. The regulate runs
+below are those of the signoff run inside `.ci/run` on a clean clone of the
+commit that counts guarded turn-offs (a3088c4, 26 us deck), read with
+measure/regulate.py, at 12 mA and k 0.1. That run was stopped before its
+mismatch samples, start-ups and later benches had all finished, and its
+ss_cold runs held only one whole regulation cycle after active, so they
+gave no figure; the deck now runs 32 us and starts the 2.0 V range at
+1.55 V. Every unmet or unrun row is listed with its reason in
+`signoff/pending`, and doc/design_review.rst keeps the figures against the
+plan.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| mean VOUT against the selected range, transistors | at most 3 | 0.23734 | % | ff_cold iload=0.012 k=0.1 vset=2.0 | 0.0073403 | 0.23734 | met on the schematic |
-| VOUT peak to peak, transistors | at most 60 | 41.283 | mV | ss_cold iload=0.012 k=0.1 vset=3.0 | 22.146 | 41.283 | met on the schematic |
-| load power over power delivered by the receive coil, transistors | at least 70 | 77.24 | % | tt iload=0.012 k=0.1 vset=3.0 | 77.24 | 77.24 | met on the schematic |
-| load power over power delivered by the receive coil, transistors | at least 62 | 73.877 | % | ss_hot iload=0.012 k=0.1 vset=3.0 | 73.877 | 79.103 | met on the schematic |
-| rectifier turn-off after its current zero, every release, transistors | at least -8, at most 3 | 3.1822 | ns | ss_cold iload=0.012 k=0.1 vset=2.0 | -7.2076 | 3.1822 | missed on the schematic |
-| switch opening after the loop current peak, every release, transistors | at least -15, at most 15 | 4.7274 | ns | ss_cold iload=0.012 k=0.1 vset=2.0 | -3.0148 | 4.7274 | met on the schematic |
-| as rectifier_off, fixed-seed mismatch samples | at least -8, at most 3 | -17.401 | ns | tt iload=0.012 k=0.1 vset=3.0 sample 7 | -17.401 | 3.6135 | missed on the schematic |
-| as switch_open, fixed-seed mismatch samples | at least -15, at most 15 | 3.6027 | ns | tt iload=0.012 k=0.1 vset=3.0 sample 6 | -2.7173 | 3.6027 | met on the schematic |
-| VDD12 plus VOUT supply current, gate drive excluded, transistors | at most 120 | 84.507 | uA | tt iload=0.012 k=0.1 vset=3.0 | 84.507 | 84.507 | met on the schematic |
-| stretch goal, transistors | at least 78 | 77.24 | % | tt iload=0.012 k=0.1 vset=3.0 | 77.24 | 77.24 | missed on the schematic (stretch) |
-| from 0 V, passive start, then regulation at 3.0 V, transistors | at most 3 | 0.1389 | % | tt iload=0.006 k=0.1 vset=3.0 | 0.1389 | 0.1389 | met on the schematic |
-| from 0 V, passive start, then regulation at 3.0 V, transistors | at most 3 | 0.24591 | % | ff_cold iload=0.006 k=0.1 vset=3.0 | 0.057381 | 0.24591 | met on the schematic |
-| beta multiplier within 5% of its final current after VDD12 rises, transistors | at most 2 | 0 | us | tt | 0 | 0 | met on the schematic |
-| worst mean VOUT error, both ranges, 1 to 12 mA, k 0.07 to 0.15, model | at most 3 | 11.177 | % | ss_cold | 0.2702 | 11.177 | missed on the schematic |
-| worst VOUT peak to peak over the same grid, model | at most 150 | 41.934 | mV | ss_hot | 31.369 | 41.934 | met on the schematic |
-| from 0 V at 1 mA and k 0.15 to within 3% of 3.0 V, model | at most 300 | 35.016 | us | ss_cold | 34.286 | 35.016 | met on the schematic |
-| highest VOUT in the same start-up, model | at most 3.15 | 3.0235 | V | tt | 3.0204 | 3.0235 | met on the schematic |
-| stretch goal, the same start-up at k 0.07, model | at most 150 | 24.238 | us | ss_cold | 23.505 | 24.238 | met on the schematic (stretch) |
-| model efficiency against transistors at 3.0 V, 12 mA, k 0.1 | at most 3 | 0.045035 | points | tt | 0.045035 | 0.045035 | met on the schematic |
-| self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
-| checks made by the same bench | at least 1 | 3476 |  | tt | 3476 | 3476 | met |
-| outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| outputs checked by the reset test | at least 1 | 3 |  | tt | 3 | 3 | met |
-| routing DRC and antenna violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack, slow Liberty, 5% derate | at least 0 | 9.6436 | ns | tt | 9.6436 | 9.6436 | met |
-| worst hold slack, slow Liberty, 5% derate | at least 0 | 0.4237 | ns | tt | 0.4237 | 0.4237 | met |
-| worst setup slack, fast Liberty, 5% derate | at least 0 | 9.8603 | ns | tt | 9.8603 | 9.8603 | met |
-| worst hold slack, fast Liberty, 5% derate | at least 0 | 0.177 | ns | tt | 0.177 | 0.177 | met |
-| turn-off chain on a 20 mA/ns ramp after its current zero, transistors | at least -8, at most 3 | 1.651 | ns | ss_cold vset=2.0 | -5.185 | 1.651 | met on the schematic |
-| as rectifier_off_chain, fixed-seed mismatch samples | at least -8, at most 3 | -9.582 | ns | tt vset=3.0 sample 6 | -9.582 | 0.181 | missed on the schematic |
+| Corner, range | VOUT error (%) | Ripple (mV) | Efficiency (%) | Turn-off (ns) | Switch opening (ns) |
+|---------------|----------------|-------------|----------------|---------------|---------------------|
+| tt, 3.0 V     | 0.145          | 37.3        | 77.77          | -2.97 to -0.23 | -0.62 to -0.17     |
+| tt, 2.0 V     | 0.217          | 30.2        | 72.42          | -7.43 to -5.13 | 0.41 to 0.62       |
+| ss_hot, 3.0 V | 0.065          | 41.6        | 74.24          | -2.88 to -1.14 | 2.39 to 2.82       |
+| ss_hot, 2.0 V | 0.145          | 30.6        | 67.55          | -3.90 to -1.72 | 3.53 to 3.84       |
+| ff_cold, 3.0 V | 0.225         | 36.6        | 79.51          | -4.46 to -0.06 | -2.93 to -2.47     |
+| ff_cold, 2.0 V | 0.372         | 30.7        | 75.04          | -9.03 to -6.12 | -2.18 to -1.96     |
 
-The whole circuit regulates at every corner in both ranges. The rectifier
-turns off 3.18 ns after its current zero, 0.18 ns past the +3 ns limit, in one release at ss_cold and 2.0 V, the first after
-the sequencer goes active, and the mismatch samples miss the turn-off window
-by up to 9 ns, because the offset of gc_zcdp is about 9 mV against its
-25 mV trip. The switch opening now holds in every mismatch sample. The model
-misses its VOUT row at the slow corners at 12 mA and k 0.15, where every
-release comes at the 3-cycle limit. The regulate bench prints the
-per-release figures (peak current, slope at the zero, spacing, gp pulses,
-body-diode intervals, reverse charge, gate-to-drain voltages) and the split
-of the losses; doc/design_review.rst keeps them against the plan. The two
-plots below come from the same run (regulate, tt, 3.0 V) and were written by
-doc/plot_regulate.py.
+The limits are 3% of error, 60 mV of ripple, 70% of efficiency at tt and
+62% at the other corners at 3.0 V, -8 to +3 ns of turn-off and -15 to +15 ns
+of opening. The turn-off misses only at ff_cold and 2.0 V, where the trim
+settles 6 to 9 ns ahead of the zero because gc_zcdp sees the body-diode tail
+of an early turn-off only at large leads in the 2.0 V range. The control
+current at tt is 96.3 uA against 120 uA. The efficiency at tt is 0.23 points
+short of the 78% stretch goal. The two plots below come from the tt, 3.0 V
+run of the table and were written by doc/plot_regulate.py: the guarded start
+charges VOUT from its preset to the threshold, and the releases then hold it
+in a band of about 30 mV.
 
 ![Regulation at 3.0 V](doc/regulation.png)
 
@@ -123,7 +97,8 @@ make mismatch-2v  # eight whole-circuit mismatch samples at 2.0 V, longer than C
 ```
 
 `.ci/run` installs the Python packages, builds the sequencer library and the
-layouts from their sources, runs `make test` and prints `signoff/pending`.
+layouts from their sources, runs `make demo` beside `make test` and prints
+`signoff/pending`.
 
 ## 4 Pins
 
@@ -194,7 +169,7 @@ gc_seq is checked in three ways, each a command bench.
 
 | Bench | What it runs | Figures |
 |-------|--------------|---------|
-| logic | seq/logic_tb.sv in Icarus on the RTL and on its Yosys netlist of kit cells: rules of the guarded start, the two hold cycles and the release on low, checked at every zc rise | checks, failures |
+| logic | seq/logic_tb.sv in Icarus on the RTL and on its Yosys netlist of kit cells, and the same rules bound into two model runs: the guarded start and its two exits, the trim steps and their limits, the steps added at active, both release spacings and the reset values, checked at every zc rise | checks, failures |
 | reset | seq/reset_tb.sv in Icarus on the RTL and the netlist: every output known after ready falls, and the netlist's outputs equal to the RTL's | unknown_outputs, outputs_checked |
 | flow | the stock OpenROAD flow of ihp-sg13g2 (seq/flow/config.mk), then OpenSTA with the slow and the fast Liberty, one at a time, with a 5% derate | violations, setup and hold slack at each corner |
 
