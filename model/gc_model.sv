@@ -23,10 +23,6 @@ module gc_model;
     localparam real RESR      = 5e-3;
     localparam real RAIL_ON   = 1.5;
 
-    // Regulation cycles that end a run are counted from this long after
-    // active, as the grid's measurement window in model/run.py is
-    localparam real ACTIVE_SETTLE = 10e-6;
-
     // Fixed step in ps; the delays below are rounded to it
     localparam int  STEP_PS   = 50;
     localparam real H         = STEP_PS * 1e-12;
@@ -36,7 +32,7 @@ module gc_model;
     // ------------------------------------------------------------------------
     // All come as plusargs in SI units. Those that follow VOUT are given at
     // 2.0 V and 3.0 V (name_2, name_3).
-    real vtx, k, vset, iload, vout_start, t_stop, t_measure, trace_step;
+    real vtx, k, vset, iload, vout_start, t_stop, t_measure, trace_step, active_settle;
     int  cycles;
     string trace_file, event_file;
 
@@ -163,6 +159,7 @@ module gc_model;
         t_measure   = argument("t_measure");
         trace_step  = argument("trace_step");
         cycles      = int'(argument("cycles"));
+        active_settle = argument("active_settle");
         swn_ron_2   = argument("swn_ron_2");     swn_ron_3   = argument("swn_ron_3");
         rectp_ron_2 = argument("rectp_ron_2");   rectp_ron_3 = argument("rectp_ron_3");
         swn_vf      = argument("swn_vf");        swn_rd      = argument("swn_rd");
@@ -469,7 +466,7 @@ module gc_model;
                           e_coil, e_load, e_gate, e_control, e_switch, e_rectifier, e_diode);
                 next_trace = next_trace + trace_step;
             end
-            if (low && !low_old && t > t_measure && t_active >= 0.0 && t > t_active + ACTIVE_SETTLE) begin
+            if (low && !low_old && t > t_measure && t_active >= 0.0 && t > t_active + active_settle) begin
                 low_rises = low_rises + 1;
                 if (cycles > 0 && low_rises > cycles)
                     stop_time = t + 2.0 * trace_step;

@@ -264,7 +264,7 @@ def simulate(binary, folder, name, p, vtx, vset, iload, k, vout_start, t_stop, t
         chosen[f"vcmp_{key}"] = p[f"vcmp_{key}_{tag}"]
     settings = dict(chosen, vtx=vtx, vset=vset, iload=iload, k=k, vout_start=vout_start,
                     t_stop=t_stop, t_measure=t_measure, trace_step=trace_step, cycles=cycles,
-                    active_hold=active_hold, after_active=after_active)
+                    active_settle=ACTIVE_SETTLE, active_hold=active_hold, after_active=after_active)
     trace, events = folder / f"{name}.trace", folder / f"{name}.events"
     arguments = [f"+{key}={value:.9g}" for key, value in settings.items()]
     arguments += [f"+trace={trace}", f"+events={events}"]
