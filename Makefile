@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM   := build/cosim/gc_seq.so
 LAYOUTS := build/layout/gc_dly.gds
 
-.PHONY: all cosim layout demo test mismatch-2v crossings clean
+.PHONY: all cosim layout demo test mismatch-2v crossings long clean
 
 all: cosim layout
 
@@ -50,6 +50,12 @@ crossings: $(COSIM) $(LAYOUTS)
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	    --samples 0 --out build/crossings
 	cat build/crossings/spec/table.md
+
+# Whole-circuit runs longer than CI allows: start-up from 0 V at every corner,
+# and regulation at the two ends of the coupling range
+long: $(COSIM) $(LAYOUTS)
+	signoff sim benches/long.toml startup_long regulate_k --samples 0 --out build/long
+	cat build/long/spec/table.md
 
 clean:
 	rm -rf build

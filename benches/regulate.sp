@@ -10,7 +10,7 @@
 * turn-offs to reach the threshold, so the trim has settled before the
 * first release. The 2.0 V range starts at the 1.55 V floor, since a start
 * nearer its threshold left the guarded state waiting for turn-offs in
-* bursts of regulation (ss_cold: active at 10.5 us). The run is 32 us long
+* bursts of regulation (ss_cold: active at 10.5 us). The run may take 32 us,
 * because a regulation cycle at ss_cold takes 7 to 8 us at 3.0 V.
 .param tx_start = 1u
 .param guard_drop = {1.4*k*vset}
@@ -25,15 +25,59 @@ rsup   sup   vdd12 1
 csup   vdd12 0     100n
 
 .include benches/preset.inc
-.option method=gear reltol=1e-4
+.option method=gear reltol=3e-4
 
 .control
 set num_threads=1
+* XSPICE sets trtol to 1 once d_cosim is loaded. With 3, reltol 3e-4 and a
+* 2 ns step limit a guarded stretch takes 40% fewer time points than with 1,
+* 1e-4 and 0.5 ns; its edges move by up to 0.65 ns, all together, as the
+* tank's phase drifts, and VOUT by 0.01%.
+option trtol=3
 save v(vout) v(pre) v(vx) v(term) v(vdd12) v(xdut.gn) v(xdut.gp) v(xdut.low) v(xdut.active)
 + v(xdut.zc) v(xdut.tail) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3)
 + v(xdut.trim4) v(xdut.trim5) v(xdut.xzcdp.xr)
 + i(vil) i(vmout) i(vmload) i(vm12) i(vmctl) i(vmxs) i(vmdrv)
-tran 1n 32u 0 0.5n
+
+* Run until three LOW rises have come 2 us or more after active, which gives
+* the post its two whole regulation cycles, and at most 32 us. A resume
+* after the run has ended or failed would start it again from zero, so each
+* step checks that its stop condition holds at the last point.
+let tstop = 32u
+let rises = 0
+let running = 1
+stop when v(xdut.active) > 0.9
+tran 1n $&tstop 0 2n
+let final = v(xdut.active)[length(time) - 1]
+if final <= 0.9
+  let running = 0
+end
+let settled = time[length(time) - 1] + 2u
+while rises < 3
+  if running < 0.5
+    break
+  end
+  delete all
+  stop when v(xdut.low) < 0.3
+  resume
+  let final = v(xdut.low)[length(time) - 1]
+  if final >= 0.3
+    let running = 0
+    break
+  end
+  delete all
+  stop when v(xdut.low) > 0.9
+  resume
+  let final = v(xdut.low)[length(time) - 1]
+  if final <= 0.9
+    let running = 0
+    break
+  end
+  if time[length(time) - 1] > settled
+    let rises = rises + 1
+  end
+end
+delete all
 write regulate.raw
 .endc
 .end

@@ -260,11 +260,14 @@ learning, relaxed spacing and the READY level).
        ff_cold, 3.0 V, k 0.15 and +3.5 to +4.4 ns at ss_cold, 2.0 V, k 0.07.
      - serious
      - The trim loop, which corrects slope, corner delay and offset.
-     - Own rows rectifier_off_k015 (ff_cold, 3.0 V) and
-       rectifier_off_k007 (ss_cold, 2.0 V) with their vout_error and
-       ripple, and model_rectifier_off_k007 and model_rectifier_off_k015
-       over the model grid.
-     - Open. The rows are built. Figures are in section 7.
+     - Rows rectifier_off_k015 (ff_cold, 3.0 V) and rectifier_off_k007
+       (ss_cold, 2.0 V) with their vout_error and ripple, in
+       benches/long.toml (make long, outside CI for time), and
+       model_rectifier_off_k007 and model_rectifier_off_k015 over the
+       model grid in CI.
+     - Open. The model rows are met at every corner (signoff sim of the
+       model bench). The whole-circuit rows have not been run to their
+       end on the current decks.
    * - 13
      - One release in three cycles starves VOUT at k 0.15 (model 11.2% low
        at ss_cold, 3.0 V, 12 mA).

@@ -684,6 +684,79 @@ solves its operating point. Source stepping then completes, but the model
 takes any singular matrix in a block log as a failed run, so every model
 row has no figure at ss_hot (model bench, signoff sim on the work tree). The
 divider is ten rhigh units in series, and its inner nodes connect only to
-resistor terminals. Next: find which terminal of the rhigh model loses its
-conductance near zero bias, and give the chain fewer inner nodes or a
-defined level while VDD12 is low.
+resistor terminals. The same chain alone solves through source stepping at
+ss_hot without a warning (ngspice by hand), so the warning comes from an
+intermediate step of the whole sense deck. The model now takes a singular
+matrix as a failure only when no stepping completes after it (model/blocks.py,
+with a test), and every model row is met at ss_hot (signoff sim of the model
+bench at ss_hot on 19cd3e0 with this change: VOUT error 0.28%, ripple
+44.9 mV, turn-off -4.23 to +0.74 ns, held peak 3.025 V).
+
+7.16 Whole-circuit simulation time (attempt 2)
+----------------------------------------------
+
+Each regulate run now stops once three LOW rises have come 2 us or more
+after active, which is what the post reads, instead of running 32 us. A
+ngspice resume after a run has ended or failed starts it again from zero,
+so each step of the stop loop checks that its stop condition holds at the
+last point. The first form of the loop lacked that check and ran a failed
+deck again and again until it was killed (build/exp, by hand).
+
+The time points of a whole run fall into three kinds of stretch. The
+guarded start, with a release in every cycle, takes about 11,000 time
+points a microsecond; regulation takes 3,500 to 7,000, and a hold cycle
+about 520, of which 300 come from the 0.5 ns step limit alone (regulate at
+ss_cold, 2.0 V and at tt, 3.0 V, k 0.07, signoff sim on the work tree).
+
+The settings below were tried on the 2.5 us cut of the regulate deck at tt,
+3.0 V (ngspice by hand, build/prof2, four to seven runs side by side) and
+then on whole runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Time points
+     - Whole runs
+   * - gear, reltol 1e-4, trtol 1, 0.5 ns (before)
+     - 16,692
+     - every corner completed on the 26 us deck (a3088c4)
+   * - trap, reltol 3e-4, trtol 3
+     - 13,095 (2.5 us cut, 1.3 times faster)
+     - stopped with 'timestep too small' at ss_cold, 2.0 V (9.0 us) and at
+       tt, 3.0 V, k 0.07 (12.8 us)
+   * - gear, reltol 3e-4, trtol 3, 0.5 ns
+     - 12,700 (1.5 times faster)
+     - completed at ss_cold, 2.0 V and tt, 3.0 V, k 0.07; stopped at
+       ff_cold, 2.0 V (4.29 us)
+   * - gear, reltol 3e-4, trtol 1, 0.5 ns
+     - not timed
+     - stopped at ff_cold, 2.0 V at the same 4.29 us
+   * - gear, reltol 1e-3, trtol 1 or 3, with or without a 0.3 to 0.7
+       threshold band on the sequencer inputs
+     - fewer points, twice the iterations per point
+     - stopped at tt (4.14 us) and at ss_cold, 2.0 V (4.44 us)
+   * - gear, reltol 3e-4, trtol 3, 2 ns
+     - 10,144
+     - ff_cold, 2.0 V completed to 5 us; the decks use this setting
+   * - chgtol 1e-13 added to the line above at 0.5 ns
+     - 8,998
+     - not run whole
+   * - itl4 25 added to the same line
+     - 12,700, the same run
+     - not run whole, since no time point was rejected for iterations
+
+Every stop came at a ZC rise in the guarded start, as gc_zcdn switched and
+the trim code stepped (the code moved at 4.145, 4.293 and 4.440 us in the
+completed ss_cold run), with the cause unrecorded, so the rejections were
+of truncation error and not of iteration count. The same comparator alone
+completes at reltol 3e-3. With the 2 ns limit the edges of the guarded cut
+move by up to 0.65 ns, all together, as the phase of the tank drifts, and
+VOUT by 0.01%, while the turn-off and opening figures are read against the
+loop current of the same run. A run at ss_cold, 2.0 V with the 0.5 ns limit
+still took 38 minutes with eight runs side by side, so the start-up from 0 V,
+which charges VOUT from 1.5 V in the guarded state, does not fit CI; CI
+stops it at a short time-out and `make long` runs it. The whole-circuit
+rows at the two ends of the coupling range moved to benches/long.toml for
+the same reason. Next: fewer transistor-level gates that switch in every
+cycle, and a cause for the truncation stops at the ZC rise.

@@ -591,7 +591,12 @@ end
 
 LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 FAILED = re.compile(r"(?i)(^\s*error|meas\w*\b.*\bfailed|timestep too small|aborted|no such vector"
-                    r"|undefined|cannot open|not found|singular matrix)")
+                    r"|undefined|cannot open|not found)")
+
+# A singular matrix met while gmin or source stepping searches for the
+# operating point is a failure only if no stepping completes after it.
+SINGULAR = re.compile(r"(?i)singular matrix")
+RECOVERED = re.compile(r"(?i)(stepping completed|transient op finished successfully)")
 
 
 def parse(text):
@@ -606,6 +611,16 @@ def parse(text):
     return values
 
 
+def failures(text):
+    """Lines of an ngspice log that void its run."""
+    lines = text.splitlines()
+    problems = [line for line in lines if FAILED.search(line)]
+    for index, line in enumerate(lines):
+        if SINGULAR.search(line) and not any(RECOVERED.search(later) for later in lines[index + 1:]):
+            problems.append(line)
+    return problems
+
+
 def run_deck(name, text, folder):
     """Write and run one deck, return its printed values and the run time."""
     folder = Path(folder)
@@ -617,7 +632,7 @@ def run_deck(name, text, folder):
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     seconds = time.monotonic() - begin
     log.write_text(done.stdout + done.stderr)
-    problems = [line for line in (done.stdout + done.stderr).splitlines() if FAILED.search(line)]
+    problems = failures(done.stdout + done.stderr)
     if done.returncode != 0 or problems:
         detail = "; ".join(problems[:5]) or f"exit {done.returncode}"
         raise BlockError(f"{name}: {detail}")

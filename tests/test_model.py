@@ -254,6 +254,18 @@ def test_block_values_are_checked():
         blocks.require(values, "swn_ron_3.0", 0.05, 1.0)
 
 
+
+def test_recovered_singular_matrix_passes_and_others_fail():
+    stepping = ("Note: Starting source stepping\n"
+                "Warning: singular matrix:  check node xbias.lr3\n")
+    assert blocks.failures(stepping + "Note: Source stepping completed\nvcmp_rise_3.0 = 1.01\n") == []
+    assert blocks.failures(stepping + "Warning: source stepping failed\n") != []
+    assert blocks.failures("Note: Source stepping completed\n"
+                           "Warning: singular matrix:  check node vfb\n") != []
+    assert blocks.failures("doAnalyses: TRAN:  Timestep too small; time = 1e-06\n") != []
+    assert blocks.failures("Error: no such vector vout\n") != []
+
+
 # ----------------------------------------------------------------------------
 # Guarded start, first release and trim code
 # ----------------------------------------------------------------------------

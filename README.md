@@ -94,6 +94,7 @@ make demo         # regulation at 3.0 V, 12 mA, k 0.1, typical corner, with its 
 make test         # every pytest test, then signoff run on each configuration in signoff/
 make layout       # the drawn cells, built by their scripts into build/layout/
 make mismatch-2v  # eight whole-circuit mismatch samples at 2.0 V, longer than CI allows
+make long         # start-up from 0 V and regulation at k 0.07 and 0.15, longer than CI allows
 ```
 
 `.ci/run` installs the Python packages, builds the sequencer library and the
