@@ -2,12 +2,12 @@
 # Makefile -- build, demo and test of the regulating rectifier
 # ----------------------------------------------------------------------------
 
-CONFIG  := signoff/grabcurrent.toml
+LONG    := benches/long.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM   := build/cosim/gc_seq.so
 LAYOUTS := build/layout/gc_dly.gds
 
-.PHONY: all cosim layout demo test mismatch-2v crossings long clean
+.PHONY: all cosim layout demo test mismatch mismatch-2v crossings long clean
 
 all: cosim layout
 
@@ -30,7 +30,7 @@ build/layout/%.gds: layout/%.py
 
 # One typical regulate run with its figures, no mismatch samples
 demo: $(COSIM) $(LAYOUTS)
-	signoff sim $(CONFIG) regulate --corner tt --at vset=3.0 --at iload=0.012 --at k=0.1 \
+	signoff sim $(LONG) regulate --corner tt --at vset=3.0 --at iload=0.012 --at k=0.1 \
 	    --samples 0 --out build/demo
 	cat build/demo/spec/table.md
 
@@ -39,9 +39,15 @@ test: $(COSIM) $(LAYOUTS)
 	python3 -m pytest -q tests
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# The whole-circuit mismatch samples at 2.0 V, longer than CI allows
-mismatch-2v: $(COSIM)
-	signoff sim $(CONFIG) regulate --corner tt --at vset=2.0 --samples 8 --out build/mismatch-2v
+# The whole-circuit mismatch samples of the specification at 3.0 V, and the
+# same at 2.0 V, longer than CI allows
+mismatch: $(COSIM) $(LAYOUTS)
+	signoff sim $(LONG) regulate --corner tt --at vset=3.0 --at iload=0.012 --at k=0.1 \
+	    --samples 8 --out build/mismatch
+	cat build/mismatch/spec/table.md
+
+mismatch-2v: $(COSIM) $(LAYOUTS)
+	signoff sim $(LONG) regulate --corner tt --at vset=2.0 --samples 8 --out build/mismatch-2v
 
 # Each block's shortest bench at the crossings of the ranges, outside CI
 CROSSING_BENCHES := zcdn zcdp dly drvn drvp bias vcmp vdiv power turnoff
@@ -51,10 +57,11 @@ crossings: $(COSIM) $(LAYOUTS)
 	    --samples 0 --out build/crossings
 	cat build/crossings/spec/table.md
 
-# Whole-circuit runs longer than CI allows: start-up from 0 V at every corner,
-# and regulation at the two ends of the coupling range
+# Whole-circuit runs longer than CI allows: regulation and start-up from 0 V
+# at every corner, regulation at the two ends of the coupling range, and the
+# model against the transistors
 long: $(COSIM) $(LAYOUTS)
-	signoff sim benches/long.toml startup_long regulate_k --samples 0 --out build/long
+	signoff sim $(LONG) regulate startup agreement --samples 0 --out build/long
 	cat build/long/spec/table.md
 
 clean:

@@ -25,15 +25,10 @@ rsup   sup   vdd12 1
 csup   vdd12 0     100n
 
 .include benches/preset.inc
-.option method=gear reltol=3e-4
+.option method=gear reltol=1e-4
 
 .control
 set num_threads=1
-* XSPICE sets trtol to 1 once d_cosim is loaded. With 3, reltol 3e-4 and a
-* 2 ns step limit a guarded stretch takes 40% fewer time points than with 1,
-* 1e-4 and 0.5 ns; its edges move by up to 0.65 ns, all together, as the
-* tank's phase drifts, and VOUT by 0.01%.
-option trtol=3
 save v(vout) v(pre) v(vx) v(term) v(vdd12) v(xdut.gn) v(xdut.gp) v(xdut.low) v(xdut.active)
 + v(xdut.zc) v(xdut.tail) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3)
 + v(xdut.trim4) v(xdut.trim5) v(xdut.xzcdp.xr)
@@ -47,7 +42,7 @@ let tstop = 32u
 let rises = 0
 let running = 1
 stop when v(xdut.active) > 0.9
-tran 1n $&tstop 0 2n
+tran 1n $&tstop 0 0.5n
 let final = v(xdut.active)[length(time) - 1]
 if final <= 0.9
   let running = 0

@@ -18,15 +18,10 @@ rsup   sup   vdd12 1
 csup   vdd12 0     100n
 
 .ic v(vout)=0 v(ramp)=0
-.option method=gear reltol=3e-4
+.option method=gear reltol=1e-4
 
 .control
 set num_threads=1
-* XSPICE sets trtol to 1 once d_cosim is loaded. With 3, reltol 3e-4 and a
-* 2 ns step limit a guarded stretch takes 40% fewer time points than with 1,
-* 1e-4 and 0.5 ns; its edges move by up to 0.65 ns, all together, as the
-* tank's phase drifts, and VOUT by 0.01%.
-option trtol=3
 save v(vout) v(vdd12) v(xdut.low) v(xdut.active) v(xdut.gn) v(xdut.gp) i(vil)
 
 * Run until three LOW rises have come 2 us or more after active, so that the
@@ -37,7 +32,7 @@ let tstop = 45u
 let rises = 0
 let running = 1
 stop when v(xdut.active) > 0.9
-tran 1n $&tstop 0 2n
+tran 1n $&tstop 0 0.5n
 let final = v(xdut.active)[length(time) - 1]
 if final <= 0.9
   let running = 0

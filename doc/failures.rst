@@ -738,7 +738,10 @@ then on whole runs:
      - stopped at tt (4.14 us) and at ss_cold, 2.0 V (4.44 us)
    * - gear, reltol 3e-4, trtol 3, 2 ns
      - 10,144
-     - ff_cold, 2.0 V completed to 5 us; the decks use this setting
+     - ff_cold, 2.0 V completed to 5 us; in the signoff run inside .ci/run
+       on a clean clone of 255dce0 the corner runs stopped at ff_cold,
+       3.0 V (2.43 us), ss_cold, 3.0 V (4.19 us) and tt, 3.0 V (3.31 us,
+       'trouble with node r2a'), and that CI run was stopped
    * - chgtol 1e-13 added to the line above at 0.5 ns
      - 8,998
      - not run whole
@@ -752,11 +755,16 @@ completed ss_cold run), with the cause unrecorded, so the rejections were
 of truncation error and not of iteration count. The same comparator alone
 completes at reltol 3e-3. With the 2 ns limit the edges of the guarded cut
 move by up to 0.65 ns, all together, as the phase of the tank drifts, and
-VOUT by 0.01%, while the turn-off and opening figures are read against the
-loop current of the same run. A run at ss_cold, 2.0 V with the 0.5 ns limit
-still took 38 minutes with eight runs side by side, so the start-up from 0 V,
-which charges VOUT from 1.5 V in the guarded state, does not fit CI; CI
-stops it at a short time-out and `make long` runs it. The whole-circuit
-rows at the two ends of the coupling range moved to benches/long.toml for
-the same reason. Next: fewer transistor-level gates that switch in every
-cycle, and a cause for the truncation stops at the ZC rise.
+VOUT by 0.01%.
+
+Only the first setting has completed every whole run it was given, so the
+decks keep it, with the stop after two whole cycles. Even the faster
+settings left a run at about 38 minutes with eight side by side (ss_cold,
+2.0 V), so the 21 whole-circuit runs of the specification's rows (16
+regulate runs at the corners and samples, 4 start-ups and the agreement
+run) cannot finish within CI's two hours, and the start-up from 0 V, which
+charges VOUT from 1.5 V in the guarded state, is several times longer than
+a regulate run. The whole-circuit benches moved to benches/long.toml (make
+long, make mismatch), their rows stand in signoff/pending, and `make demo`
+keeps one whole-circuit run in CI. Next: fewer transistor-level gates that
+switch in every cycle, and a cause for the truncation stops at the ZC rise.

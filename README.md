@@ -41,14 +41,18 @@ the body diodes of both power devices form a passive half-wave rectifier.
 
 ## 2 Results
 
-No complete sign-off table exists yet for this design. The regulate runs
-below are those of the signoff run inside `.ci/run` on a clean clone of the
-commit that counts guarded turn-offs (a3088c4, 26 us deck), read with
-measure/regulate.py, at 12 mA and k 0.1. That run was stopped before its
-mismatch samples, start-ups and later benches had all finished, and its
-ss_cold runs held only one whole regulation cycle after active, so they
-gave no figure; the deck now runs 32 us and starts the 2.0 V range at
-1.55 V. Every unmet or unrun row is listed with its reason in
+No complete sign-off table exists yet for this design. With eight runs side
+by side on eight cores, a whole-circuit run takes about an hour (60 to 115
+minutes for the 26 us runs of a3088c4), so the regulate, start-up and agreement
+benches are defined in `benches/long.toml` and run by `make long`, `make
+mismatch` and `make demo`, outside the CI sign-off, whose rows for them stand
+in `signoff/pending`. The regulate runs below are those of the signoff run
+inside `.ci/run` on a clean clone of the commit that counts guarded turn-offs
+(a3088c4, 26 us deck), read with measure/regulate.py, at 12 mA and k 0.1. That
+run was stopped before its mismatch samples, start-ups and later benches had
+all finished, and its ss_cold runs held only one whole regulation cycle after
+active, so they gave no figure. The deck now runs until it holds two whole
+cycles, at most 32 us. Every unmet or unrun row is listed with its reason in
 `signoff/pending`, and doc/design_review.rst keeps the figures against the
 plan.
 
@@ -91,15 +95,16 @@ The commands are:
 
 ```
 make demo         # regulation at 3.0 V, 12 mA, k 0.1, typical corner, with its figures
+make mismatch     # the eight whole-circuit mismatch samples at 3.0 V, longer than CI allows
 make test         # every pytest test, then signoff run on each configuration in signoff/
 make layout       # the drawn cells, built by their scripts into build/layout/
 make mismatch-2v  # eight whole-circuit mismatch samples at 2.0 V, longer than CI allows
-make long         # start-up from 0 V and regulation at k 0.07 and 0.15, longer than CI allows
+make long         # every whole-circuit corner run, start-ups and agreement, longer than CI allows
 ```
 
 `.ci/run` installs the Python packages, builds the sequencer library and the
 layouts from their sources, runs `make demo` beside `make test` and prints
-`signoff/pending`.
+`signoff/pending`. The demo is the one whole-circuit run in CI.
 
 ## 4 Pins
 
