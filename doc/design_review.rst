@@ -220,8 +220,12 @@ it.
        (signoff run on b222472), and make mismatch-2v on df2bb6f turned the
        rectifier off between -16.0 and +4.4 ns at 2.0 V (63 of 175 releases
        outside), against -17.4 to +3.6 ns at 3.0 V. The switch opening held
-       in every sample at 2.0 V (-1.3 to +2.6 ns). The mismatch rows stay
-       pending until the adaptive trip of design attempt 2.8 is built.
+       in every sample at 2.0 V (-1.3 to +2.6 ns). On the trimmed chain
+       the sixteen samples read -7.21 to -0.43 ns, so
+       rectifier_off_chain_mismatch is met, while rectifier_off_chain
+       misses at ss_cold, 2.0 V with -8.24 ns (signoff run inside .ci/run
+       on a clean clone of 07833ad). The whole-circuit mismatch rows are
+       outside CI (benches/long.toml) and not run on the trimmed design.
 
 5 Review of the first transistor landing
 ========================================

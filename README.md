@@ -54,7 +54,9 @@ all finished, and its ss_cold runs held only one whole regulation cycle after
 active, so they gave no figure. The deck now runs until it holds two whole
 cycles, at most 32 us. Every unmet or unrun row is listed with its reason in
 `signoff/pending`, and doc/design_review.rst keeps the figures against the
-plan.
+plan. The demo inside `.ci/run` on a clean clone of 07833ad, which stops
+after two whole cycles at 21.6 us, gave the same tt, 3.0 V figures as the
+table (0.145%, 37.3 mV, 77.77%, -2.97 to -0.23 ns, -0.62 to -0.17 ns).
 
 | Corner, range | VOUT error (%) | Ripple (mV) | Efficiency (%) | Turn-off (ns) | Switch opening (ns) |
 |---------------|----------------|-------------|----------------|---------------|---------------------|
@@ -164,9 +166,10 @@ rtl/gc_seq.sv unchanged under Verilator. Its parameters come from short
 ngspice runs of the transistor blocks at the corner under test, so it follows
 the circuits as they change. The command bench `model` runs the grid of both
 ranges, 1, 6 and 12 mA and k of 0.07, 0.10 and 0.15 for 400 us each, and the
-two start-ups from 0 V at 1 mA. The command bench `agreement` runs the
-regulate testbench on transistors and the model at the same point (3.0 V,
-12 mA, k 0.1, tt) and prints the efficiency gap. model/README.md lists the
+two start-ups from 0 V at 1 mA. The command bench `agreement`, in
+benches/long.toml with the other whole-circuit benches, runs the regulate
+testbench on transistors and the model at the same point (3.0 V, 12 mA,
+k 0.1, tt) and prints the efficiency gap. model/README.md lists the
 equations and the extracted parameters.
 
 ## 7 Sequencer logic and flow
