@@ -223,8 +223,9 @@ it.
        in every sample at 2.0 V (-1.3 to +2.6 ns). On the trimmed chain
        the sixteen samples read -7.21 to -0.43 ns, so
        rectifier_off_chain_mismatch is met, while rectifier_off_chain
-       misses at ss_cold, 2.0 V with -8.24 ns (signoff run inside .ci/run
-       on a clean clone of 07833ad). The whole-circuit mismatch rows are
+       misses in the 2.0 V range at ss_cold (-8.24 ns) and ff_cold
+       (-8.11 ns) (signoff run inside .ci/run on a clean clone of
+       07833ad). The whole-circuit mismatch rows are
        outside CI (benches/long.toml) and not run on the trimmed design.
 
 5 Review of the first transistor landing

@@ -768,3 +768,17 @@ a regulate run. The whole-circuit benches moved to benches/long.toml (make
 long, make mismatch), their rows stand in signoff/pending, and `make demo`
 keeps one whole-circuit run in CI. Next: fewer transistor-level gates that
 switch in every cycle, and a cause for the truncation stops at the ZC rise.
+
+7.17 Reversed-trim fault not counted
+------------------------------------
+
+The planted fault tests/faults/zcdp_trim_reversed.patch sums the trim
+current on the reference side of gc_zcdp, so the trip falls as the code
+rises. The model reads the trip at five codes from its block deck and stops
+with an error when a trip is not above the one below it, so at every corner
+the model bench gave no value, and signoff, which counts a fault as caught
+only when a figure of its row goes from pass to fail, failed the fault
+(signoff run inside .ci/run on clean clones of 07833ad and ac51f67). The
+fault is listed in signoff/pending. Next: let the model run on any measured
+trim and show the turn-off it gives, or plant a slip that the model can run
+with, such as a halved trim step.
