@@ -321,6 +321,13 @@ learning, relaxed spacing and the READY level).
        The offset in eight samples at tt grew from 4.92 to 6.86 mV, because
        the hv pair has less gm for the mismatch of the fold behind it
        (budget_vcmp_offset). The whole-circuit RANGE step is not run.
+   * - 26
+     - The documents called gc_drvp LVS-clean and gave whole-circuit figures
+       without naming their view.
+     - minor
+     - State the earlier four-stage gc_drvp layout and the schematic core.
+     - README sections 2 and 8; layout/README.md.
+     - Done in the text.
 
 6 Review of the architecture change
 ===================================

@@ -440,12 +440,14 @@ loads until that node and the solver stops are understood.
 6.3 Extracted gc_drvp in its bench
 ----------------------------------
 
-The drawn gc_drvp is DRC-clean and matches in LVS, but its bench stops with
-'timestep too small' at the node of the VX source, at 690 ns in the 3.0 V run
-and at 985 ns in the 2.0 V run, so its dead time at 3.0 V was not measured.
-The kit's Magic rules also count gate area as wiring capacitance (1.38 fF to
-substrate on a 20 um hv finger), which adds gate capacitance a second time to
-every extracted netlist. gc_drvp stays out of the configurations for now.
+The drawn gc_drvp, the earlier four-stage cell without DONE and TAIL, was
+DRC-clean and matched the schematic of that time in LVS, but its bench stopped
+with 'timestep too small' at the node of the VX source, at 690 ns in the 3.0 V
+run and at 985 ns in the 2.0 V run, so its dead time at 3.0 V was not
+measured. The kit's Magic rules also count gate area as wiring capacitance
+(1.38 fF to substrate on a 20 um hv finger), which adds gate capacitance a
+second time to every extracted netlist. gc_drvp stays out of the
+configurations for now.
 
 7 Turn-off trim
 ===============

@@ -41,22 +41,24 @@ the body diodes of both power devices form a passive half-wave rectifier.
 
 ## 2 Results
 
-No complete sign-off table exists yet for this design. With eight runs side
-by side on eight cores, a whole-circuit run takes about an hour (60 to 115
-minutes for the 26 us runs of a3088c4), so the regulate, start-up and agreement
-benches are defined in `benches/long.toml` and run by `make long`, `make
-mismatch` and `make demo`, outside the CI sign-off, whose rows for them stand
-in `signoff/pending`. The regulate runs below are those of the signoff run
-inside `.ci/run` on a clean clone of the commit that counts guarded turn-offs
-(a3088c4, 26 us deck), read with measure/regulate.py, at 12 mA and k 0.1. That
-run was stopped before its mismatch samples, start-ups and later benches had
-all finished, and its ss_cold runs held only one whole regulation cycle after
-active, so they gave no figure. The deck now runs until it holds two whole
-cycles, at most 32 us. Every unmet or unrun row is listed with its reason in
-`signoff/pending`, and doc/design_review.rst keeps the figures against the
-plan. The demo inside `.ci/run` on a clean clone of 07833ad, which stops
-after two whole cycles at 21.6 us, gave the same tt, 3.0 V figures as the
-table (0.145%, 37.3 mV, 77.77%, -2.97 to -0.23 ns, -0.62 to -0.17 ns).
+No complete sign-off table exists yet for this design. With eight runs side by
+side on eight cores, a whole-circuit run takes about an hour (60 to 115
+minutes for the 26 us runs of a3088c4), so the regulate, start-up and
+agreement benches are defined in `benches/long.toml` and run by `make long`,
+`make mismatch` and `make demo`, outside the CI sign-off, whose rows for them
+stand in `signoff/pending`. The regulate runs below, of the schematic core
+with gc_dly extracted, are those of the signoff run inside `.ci/run` on a
+clean clone of the commit that counts guarded turn-offs (a3088c4, 26 us deck),
+read with measure/regulate.py, at 12 mA and k 0.1; no whole-circuit run with
+the drawn gc_zcdn extracted has completed. That run was stopped before its
+mismatch samples, start-ups and later benches had all finished, and its
+ss_cold runs held only one whole regulation cycle after active, so they gave
+no figure. The deck now runs until it holds two whole cycles, at most 32 us.
+Every unmet or unrun row is listed with its reason in `signoff/pending`, and
+doc/design_review.rst keeps the figures against the plan. The demo inside
+`.ci/run` on a clean clone of 07833ad, which stops after two whole cycles at
+21.6 us, gave the same tt, 3.0 V figures as the table (0.145%, 37.3 mV,
+77.77%, -2.97 to -0.23 ns, -0.62 to -0.17 ns).
 
 | Corner, range | VOUT error (%) | Ripple (mV) | Efficiency (%) | Turn-off (ns) | Switch opening (ns) |
 |---------------|----------------|-------------|----------------|---------------|---------------------|
@@ -189,19 +191,20 @@ the zc rise, and arm, active and pen valid 20 ns after it.
 
 gc_dly, gc_zcdn, gc_drvn and gc_drvp are drawn by scripts in layout/ from the
 kit's PCells and standard cells, and layout/README.md describes each
-floorplan. All four pass the kit's DRC deck and match their schematics in LVS.
-gc_dly has its own configuration of kind analog (signoff/gc_dly.toml), which
-runs DRC, LVS and one row on its extracted netlist, and the whole-circuit
-benches simulate that extracted netlist. The other three are not yet in a
-configuration, for the reasons given in signoff/pending, and gc_zcdp is not
-drawn yet.
+floorplan. gc_dly, gc_zcdn and gc_drvn pass the kit's DRC deck and match their
+schematics in LVS. gc_drvp was drawn before the tail latch and the six-stage
+taper, and does not match its schematic. gc_dly has its own configuration of
+kind analog (signoff/gc_dly.toml), which runs DRC, LVS and one row on its
+extracted netlist, and the whole-circuit benches simulate that extracted
+netlist. The other three are not yet in a configuration, for the reasons given
+in signoff/pending, and gc_zcdp is not drawn yet.
 
 | Cell    | Size (um)     | State |
 |---------|---------------|-------|
 | gc_dly  | 48.3 x 18.0   | in signoff/gc_dly.toml: ZC rise to FIRE rise 25.8 to 27.1 ns over the corners (limit 23 to 29 ns), extracted |
 | gc_zcdn | 83.6 x 38.1   | DRC and LVS clean; its extracted netlist stops whole-circuit runs |
 | gc_drvn | 87.8 x 192.3  | DRC and LVS clean; not yet simulated in the whole circuit |
-| gc_drvp | 93.8 x 191.5  | DRC and LVS clean; its extracted netlist stops the drvp bench |
+| gc_drvp | 93.8 x 191.5  | drawn before the tail latch and six-stage taper, so it does not match its schematic (no DONE or TAIL port) |
 
 ![gc_dly](doc/layout_gc_dly.png)
 
