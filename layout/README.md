@@ -108,10 +108,11 @@ work tree of commit b222472).
 The switch driver gc_drvn and the rectifier driver gc_drvp are drawn by
 layout/gc_drvn.py and layout/gc_drvp.py, which share their drawing code in
 layout/draw.py. Every device of circuits/gc_drvn.sp is drawn with its own
-size. The drawn gc_drvp, and the gc_drvp columns of the port and results
-tables below, describe the earlier four-stage cell without the DONE and TAIL
-ports, drawn before circuits/gc_drvp.sp gained its tail latch and six-stage
-taper, so it does not match that schematic. The MOS devices and the MIM
+size. layout/gc_drvp.py draws the earlier four-stage gc_drvp without the DONE
+and TAIL ports, from before circuits/gc_drvp.sp gained its tail latch and
+six-stage taper, so the drawn cell does not match that schematic. Every
+gc_drvp entry below (its stage row, its port column, its results column and
+the drvp bench table) describes that earlier cell. The MOS devices and the MIM
 capacitor are SG13_dev PCells (nmosHV, pmosHV, nmos, cmim), and the logic is
 placed from the sg13g2_stdcell GDS.
 
